@@ -1,0 +1,47 @@
+SHELL := /bin/bash
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+TYPICAL := tempco trim psrr line supply startup headroom tracking outlets
+
+.PHONY: all sim test unit netlists signoff plots clean
+
+all: test
+
+$(VENV)/.done:
+	/opt/eda/bin/python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q pytest
+	touch $@
+
+netlists: $(VENV)/.done
+	$(PYTHON) cells/generate.py --check
+
+unit: $(VENV)/.done
+	$(PYTHON) -m pytest -q tests
+
+sim: $(VENV)/.done netlists
+	signoff sim signoff/brovt.toml $(filter-out tracking,$(TYPICAL)) --corner tt --samples 0
+	cat build/signoff/brovt.sim.*/spec/table.md | tail -n +1
+
+signoff: $(VENV)/.done netlists
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	  $(PYTHON) tools/bench_times.py build/signoff/$$(basename $$config .toml) || exit 1; \
+	done
+	@echo "== open items (signoff/pending)"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+
+test: unit signoff
+
+plots: $(VENV)/.done
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/plots.py
+
+clean:
+	rm -rf build

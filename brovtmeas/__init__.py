@@ -1,0 +1,23 @@
+class MeasureError(ValueError):
+    """A waveform or table that cannot be measured."""
+
+
+from brovtmeas.boxtc import box_tc_ppm
+from brovtmeas.headroom import least_margin
+from brovtmeas.records import read_table, read_values
+from brovtmeas.settle import settle_time
+from brovtmeas.threshold import cc_threshold
+from brovtmeas.trim import best_code, neighbours, predict_code
+
+__all__ = [
+    "MeasureError",
+    "best_code",
+    "box_tc_ppm",
+    "cc_threshold",
+    "least_margin",
+    "neighbours",
+    "predict_code",
+    "read_table",
+    "read_values",
+    "settle_time",
+]

@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Types out the regular netlists of brovt: ptat_core, out_pair and outlets."""
+
+import argparse
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+KIT = "sky130_fd_pr__"
+DIFFUSION = 0.29
+
+# pg mirror unit, shared by every mirror leg
+UNIT_W, UNIT_L = 1.0, 10.0
+CASCODE_L = 1.0
+# resistor and output unit, shared by N4, N4c and N6
+RES_W, RES_L = 5.0, 2.0
+
+MIRROR_UNITS_PF = 36
+EMITTER_UNITS = 36
+SINK_BIAS_UNITS = 9
+OUT_BASE_UNITS = 78
+TRIM_BITS = 5
+N4_SERIES = 9
+N6_SERIES = 7
+OUTLET_UNITS = 36
+SINK_UNITS = 15
+
+
+def mos(name, drain, gate, source, body, model, width, length, note=""):
+    area = round(width * DIFFUSION, 4)
+    perimeter = round(2 * (width + DIFFUSION), 4)
+    line = (f"x{name} {drain} {gate} {source} {body} {KIT}{model} w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}")
+    return line + (f" ; {note}" if note else "")
+
+
+def units(prefix, count, drain, gate="pg", source="vdd", note=""):
+    lines = []
+    for index in range(1, count + 1):
+        lines.append(mos(f"{prefix}{index}", drain, gate, source, "vdd", "pfet_01v8_lvt", UNIT_W, UNIT_L,
+                         note if index == 1 else ""))
+    return lines
+
+
+def cascode(name, source, drain, count, note=""):
+    """Short cascodes at the unit's W/L keep the gate load on vcas small, so vcas settles within the start-up time."""
+    width, length = UNIT_W * count * CASCODE_L / UNIT_L, CASCODE_L
+    if width < 0.42:
+        width, length = 0.42, 0.42 * UNIT_L / (UNIT_W * count)
+    return mos(name, drain, "vcas", source, "vdd", "pfet_01v8_lvt", round(width, 3), round(length, 3), note)
+
+
+def chain(prefix, top, gate, count, note=""):
+    lines, upper = [], top
+    for index in range(1, count + 1):
+        lower = "vss" if index == count else f"{prefix}_{index}"
+        lines.append(mos(f"{prefix}{index}", upper, gate, lower, "vss", "nfet_01v8", RES_W, RES_L,
+                         note if index == 1 else ""))
+        upper = lower
+    return lines
+
+
+def wire(net, femto, note):
+    return f"cw_{net} {net} vss {femto}f ; {note}"
+
+
+def cascode_bias(tag):
+    """vcas: a diode of a quarter of the unit's W/L at twice the unit current sits about 0.25 V below pg."""
+    return [
+        "* cascode bias",
+        *units(f"pcb{tag}", 2, "ub", note="two units into the bias mirror"),
+        mos(f"ncbd{tag}", "ub", "ub", "vss", "vss", "nfet_01v8", 1, 8),
+        mos(f"ncbs{tag}", "vcas", "ub", "vss", "vss", "nfet_01v8", 1, 8),
+        mos(f"pcbd{tag}", "vcas", "vcas", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 20,
+            "narrow and long so that every unit keeps about 0.2 V of vsd"),
+    ]
+
+
+def ptat_core():
+    lines = [".subckt ptat_core vdd vss pg nb vref", ""]
+    lines += ["* pf: reference of the pg mirror, the injected current i",
+              *units("pf", MIRROR_UNITS_PF, "pfx", note="36 units make i, so one unit is one lsb of m"),
+              cascode("pfc", "pfx", "pg", MIRROR_UNITS_PF), ""]
+    lines += ["* nf: injector into bq",
+              mos("nf", "pg", "nb", "bq", "vss", "nfet_01v8_lvt", 50, 1, "w/l of 50 puts nb 0.3 to 0.45 V up"), ""]
+    lines += ["* p1 and p2: emitter legs of the pf unit, no cascode for headroom"]
+    for side, node in (("1", "ea"), ("2", "ed")):
+        lines += units(f"p{side}_", EMITTER_UNITS, node,
+                       note="36 units, so that the sinks take a fixed quarter at any pg" if side == "1" else "")
+    lines += ["", "* q2 and q3: one and eight emitters",
+              f"xq2 vss bc ea {KIT}pnp_05v5_W3p40L3p40",
+              *(f"xq3_{index} vss bq ed {KIT}pnp_05v5_W3p40L3p40" for index in range(1, 9)), ""]
+    lines += ["* n4 and n4c: triode resistors from the shared unit",
+              *chain("n4_", "bq", "vref", N4_SERIES, "twelve units in series give about 54 kohm at 1 uA"),
+              *chain("n4c_", "bc", "vref", N4_SERIES, "copy of n4 in the base of q2"), ""]
+    lines += ["* sensing pair, each in its own well",
+              mos("sa", "nb", "sg", "ea", "ea", "pfet_01v8_lvt", 32, 4, "w/l of 8: sg clears the sink at ss_cold, and sd keeps 4 vt of vsd at ff_hot"),
+              mos("sd", "sg", "sg", "ed", "ed", "pfet_01v8_lvt", 32, 4)]
+    for side, node in (("a", "nb"), ("d", "sg")):
+        for index in range(1, 5):
+            lines.append(mos(f"ns{side}_{index}", node, "nbias", "vss", "vss", "nfet_01v8", 1, 8,
+                             "four sink units take a quarter of the emitter leg" if index == 1 else ""))
+    lines += ["", "* sink bias",
+              *units("pb", SINK_BIAS_UNITS, "nbias", note="nine units, not cascoded, so the bias cannot hold the cascodes off"),
+              *(mos(f"nb0_{index}", "nbias", "nbias", "vss", "vss", "nfet_01v8", 1, 8) for index in range(1, 5)),
+              mos("nbv", "vcas", "nbias", "vss", "vss", "nfet_01v8", 1, 8, "one sink unit feeds the cascode diode"),
+              mos("pcbd", "vcas", "vcas", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 20,
+                  "narrow and long so that every unit keeps about 0.2 V of vsd"), ""]
+    lines += ["* compensation", f"xcb nb vss {KIT}cap_mim_m3_1 w=20 l=20 ; about 0.8 pF", ""]
+    lines += ["* wire loads",
+              wire("pg", 60, "gate line across the mirror row"),
+              wire("ea", 10, "p1 to q2 and sa"), wire("ed", 10, "p2 to q3 and sd"),
+              wire("bq", 8, "eight bases and n4"), wire("bc", 4, "q2 base"),
+              wire("sg", 5, "pair gates"), wire("nbias", 10, "sink gates"), wire("vcas", 10, "cascode gates"),
+              wire("pfx", 10, "pf drains"), ""]
+    return lines + [".ends ptat_core"]
+
+
+def out_pair():
+    lines = [".subckt out_pair vdd vss pg trim0 trim1 trim2 trim3 trim4 vref", ""]
+    lines += cascode_bias("o") + [""]
+    lines += ["* base leg",
+              *units("pm", OUT_BASE_UNITS, "obx", note="78 units of the pf unit centre the typical slope at mid-scale"),
+              cascode("pmc", "obx", "vref", OUT_BASE_UNITS), ""]
+    for bit in range(TRIM_BITS):
+        count = 2 ** bit
+        lines += [f"* trim leg {bit}",
+                  *units(f"pt{bit}_", count, f"tx{bit}", note=f"{count} units"),
+                  cascode(f"ptc{bit}", f"tx{bit}", f"ts{bit}", count),
+                  mos(f"son{bit}", "vref", f"tb{bit}", f"ts{bit}", "vdd", "pfet_01v8_lvt", 1, 0.5),
+                  mos(f"soff{bit}", "vss", f"tt{bit}", f"ts{bit}", "vdd", "pfet_01v8_lvt", 1, 0.5),
+                  mos(f"ib{bit}p", f"tb{bit}", f"trim{bit}", "vdd", "vdd", "pfet_01v8", 1, 0.15),
+                  mos(f"ib{bit}n", f"tb{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8", 0.5, 0.15),
+                  mos(f"it{bit}p", f"tt{bit}", f"tb{bit}", "vdd", "vdd", "pfet_01v8", 1, 0.15),
+                  mos(f"it{bit}n", f"tt{bit}", f"tb{bit}", "vss", "vss", "nfet_01v8", 0.5, 0.15), ""]
+    lines += ["* n6: output device from the resistor unit",
+              *chain("n6_", "vref", "vref", N6_SERIES, "sets k6 against n4"), ""]
+    lines += ["* wire loads", wire("pg", 80, "gate line across the output row"), wire("vref", 30, "output leg drains"),
+              wire("obx", 10, "base drains"), wire("vcas", 10, "cascode gates"),
+              *(wire(f"ts{bit}", 3, "steered node") for bit in range(TRIM_BITS)), ""]
+    return lines + [".ends out_pair"]
+
+
+def outlets():
+    lines = [".subckt outlets vdd vss pg isink1 isink2", ""]
+    lines += cascode_bias("s") + [""]
+    lines += ["* reference leg",
+              *units("po", OUTLET_UNITS, "ox", note="36 units copy i"),
+              cascode("poc", "ox", "od", OUTLET_UNITS),
+              *(mos(f"nod{index}", "od", "od", "vss", "vss", "nfet_01v8", 2, 4, "two diode units" if index == 1 else "")
+                for index in range(1, 3)), ""]
+    for sink in ("isink1", "isink2"):
+        lines += [f"* {sink}: {SINK_UNITS} units on the two diode units",
+                  *(mos(f"n{sink}_{index}", sink, "od", "vss", "vss", "nfet_01v8", 2, 4,
+                        "sets 5 uA at 27 C from i near 0.65 uA" if index == 1 else "")
+                    for index in range(1, SINK_UNITS + 1)), ""]
+    lines += ["* wire loads", wire("od", 20, "sink gates"), wire("ox", 8, "reference drains"),
+              wire("vcas", 5, "cascode gate"), wire("ub", 3, "bias mirror"), ""]
+    return lines + [".ends outlets"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--check", action="store_true", help="fail if a committed netlist differs")
+    arguments = parser.parse_args()
+    stale = []
+    for name, build in (("ptat_core", ptat_core), ("out_pair", out_pair), ("outlets", outlets)):
+        text = f"* generated by cells/generate.py, edit that script\n" + "\n".join(build()) + "\n"
+        path = HERE / f"{name}.spice"
+        if arguments.check:
+            stale += [path.name] * (not path.exists() or path.read_text() != text)
+        else:
+            path.write_text(text)
+    if stale:
+        raise SystemExit("stale: " + " ".join(stale))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,224 @@
+Design review
+=============
+
+The plan of brovt was reviewed against the specification before any design
+work. Concrete cases were worked through it by reading and by hand calculation
+from the PDK model cards. Nothing in that review was simulated, so every figure
+in its failing cases is a hand estimate. Where the first cut differs from the
+plan, or a figure has since been simulated, the Fix column says so. The last
+column names the testbench, row or open item that covers each case now.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Over 1.62 to 1.98 V at tt the output legs see vdd minus vref while PF
+       sits at its V_SG, and the short Early voltage of the lvt devices makes m
+       follow vdd. The estimate was 110 mV/V and 17 dB of PSRR, against 20 mV/V
+       and 34 dB.
+     - serious
+     - Every pg mirror device except P1 and P2 has a low-voltage cascode. The
+       line bench prints the change of the effective mirror ratio over the
+       supply range, 0.026 % in simulation at tt and 27 C (run "signoff sim tt,
+       first cut").
+     - line_regulation, psrr_100hz
+   * - R2
+     - A square-law model with one mobility reads the overdrive 17 to 26 mV low
+       because it omits Abulk, the 2 V_T term and velocity saturation. It also
+       assumes the drawn mirror ratio, which is 2 to 3 % off the built one.
+     - serious
+     - The model is to use the BSIM4 long-channel forms with constants from
+       single-device benches at the same corner and temperature. It is not
+       built yet.
+     - open item model (model_agreement)
+   * - R3
+     - The ss and ff corners move the nfet_01v8 threshold by only 15 mV at 27
+       C, which leaves 4.5 mV inside the tracking window. A tt reference at 1.8
+       V alone adds 3.6 mV, and the lvt corner or unlike N4 and N6 can take the
+       rest.
+     - serious
+     - The tracking bench runs its tt reference at the corner's vdd. N4, N4c
+       and N6 are built from one nfet_01v8 unit (W 5 um, L 2 um), and the
+       threshold is measured on that unit.
+     - process_tracking
+   * - R4
+     - The core current is V_T ln 8 over a conductance that scales with
+       mobility times the overdrive, roughly T to the 0.2. The outlets change
+       by about 10 % over temperature, not the 55 % of a true PTAT current.
+     - serious
+     - No circuit change, because a strictly PTAT current needs a
+       temperature-stable resistor. The outlet current is held to 3.5 to 6.5 uA
+       at -20, 27 and 120 C at every corner, and the datasheet is to state the
+       measured law.
+     - outlet_current, open item datasheet
+   * - R5
+     - At ss_cold a start-up that releases once vref passes 0.35 V lets go
+       while N6 carries about 0.5 nA, since the injection itself lifts vref.
+       Recovery then takes hundreds of microseconds, and a collapse never
+       re-arms the injector.
+     - serious
+     - Start-up senses nb through a replica of NF at a fifth of its width, with
+       hysteresis from a second replica switched in after release. The startup
+       bench takes the final value from a DC solution of the running circuit,
+       and startup_reaches_final fails a record that does not reach it.
+     - startup_time, startup_reaches_final
+   * - R6
+     - The injected current returned on vss with the sense stack current, and
+       extraction renumbers devices, so the injection could not be measured and
+       its row could not run.
+     - serious
+     - The injector source is the pin vsi. Every testbench ties vsi to vss
+       through a 0 V source that meters it.
+     - startup_release
+   * - R7
+     - With SA and SD in a well on vdd at ss_cold, body effect adds 0.21 V to
+       the lvt threshold and ns falls to 0.01 to 0.07 V. Both sinks enter
+       triode and the base loop loses its gain.
+     - serious
+     - SA and SD are each placed in an n-well tied to its own source.
+     - headroom, loop_phase_margin (open, loops bench not built)
+   * - R8
+     - At ff_hot the lvt threshold falls to 0.18 V in magnitude, so a
+       diode-connected SD keeps about 3 V_T of V_SD and loses 5 % of its
+       current against SA. The 2.3 mV offset moves vref by 13 mV at 120 C only,
+       more than the TC box, and ss at 120 C is 30 mV tighter.
+     - serious
+     - Not fixed as planned. SD is still diode-connected, and the level shift
+       that holds its gate above its drain is an open item. The pair is sized
+       at W/L 8 (32 um by 4 um), which keeps about 4 V_T of V_SD on SD at
+       ff_hot in simulation.
+     - tc_trimmed at ff_hot, the headroom bench
+   * - R9
+     - A native nfet_03v3_nvt injector has V_GS near 0 V at 1 uA and below 0 V
+       at ff_hot. nb then sits near 0.05 V where the sink of SA needs 0.12 V,
+       and the base loop has no operating point.
+     - serious
+     - NF is an nfet_01v8_lvt of W/L 50 (50 um by 1 um).
+     - headroom
+   * - R10
+     - Every loop path crosses NF, so the breaks at pg and at the N4 gates see
+       only the positive output path. Its gain peaks at 0.6 to 0.73 and never
+       reaches unity, a result the bench did not define.
+     - minor
+     - The plan takes pm_deg over the breaks that reach unity and requires the
+       others to peak below 0.8. The loops bench is not built.
+     - open item loops
+   * - R11
+     - An NMOS capacitor on nb sits 0.12 to 0.24 V below threshold and gives a
+       fifth to a third of its oxide value. A PMOS one to vdd couples the
+       supply into nb.
+     - minor
+     - CB is a MIM capacitor (cap_mim_m3_1, 20 um by 20 um) from nb to vss.
+     - loop_phase_margin (open), psrr_100khz
+   * - R12
+     - At 120 C a start-up leakage of 10 nA, the limit of its row, moves vref
+       by about 4 mV, and the TC budget had no line for it.
+     - minor
+     - The injector is an nfet_01v8 of 0.42 um by 4 um whose gate is pulled to
+       vss after release. The budget allows 0.5 mV for a leakage below 1 nA.
+     - startup_release
+   * - R13
+     - The steered legs conduct at every code, so out_pair draws m0 plus 31
+       units (3.2 uA). Outlet loads fed from the bench vdd would add 10 uA to
+       the supply current.
+     - minor
+     - The budget was corrected to 9.1 uA. The outlet loads have separate
+       supplies in every testbench.
+     - supply_current
+   * - R14
+     - With small trim units, mismatch can put the 16-unit leg more than one
+       LSB off its weight, and a line through two codes then picks the wrong
+       code.
+     - minor
+     - Trim units are 10 um2 (pfet_01v8_lvt, 1 um by 10 um), each a separate
+       instance. The trim bench checks the neighbours of the chosen code at
+       both temperatures.
+     - tc_trimmed_mismatch
+   * - R15
+     - The locked rows come to about 130 signoff runs. At 10 s each that is 10
+       minutes on 8 cores but near 40 on 2.
+     - minor
+     - The run time of each bench is printed in the CI log.
+     - the CI log
+   * - R16
+     - The plan took dV_TH/dT as -0.9 mV/K where the model cards give -1.0 to
+       -1.4 mV/K. Corrected, m K4/K6 lies at 2.4 to 3.1 and vref near 0.84 to
+       0.90 V.
+     - minor
+     - Mid-scale was centred from a tt run. The first cut lands lower, about
+       0.75 V at tt in simulation, because the built overdrive is smaller than
+       the square-law estimate.
+     - function_typical, function_corners
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A core that never starts can pass both start-up rows. The final value
+       was to come from the same transient, so a core that creeps up slowly
+       would look settled.
+     - The final value comes from a DC solution at the same corner, temperature
+       and sample and must lie within 0.5 to 1.1 V. A record that does not
+       reach it fails the bench, and startup_reaches_final bounds the error of
+       the last sample at 1 %.
+     - startup_time, startup_reaches_final
+   * - S2
+     - Trimming with an ordinary meter on vref picks the wrong code. The output
+       resistance is near 100 kOhm, so a 10 MOhm meter moves vref by 8 to 12 mV
+       and the code is chosen on a false slope.
+     - The trim procedure calls for a gate-input buffer or a meter of at least
+       1 GOhm, pad leakage included. The trim bench places 1 GOhm on vref while
+       it chooses the code and prints the shift at 120 C (meter_shift_mv),
+       which trim_meter_shift holds to 0.5 mV.
+     - trim_meter_shift, tc_trimmed
+
+Found in simulation
+-------------------
+
+These failures were met in simulation while the first cut was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - Case
+     - Failure and cause
+     - Fix
+   * - F1
+     - A transient start-up could settle with every cascode off, pg held low
+       and vref near 1.7 V, drawing 0.66 mA. The sink bias was cascoded from
+       vcas, which came from the same sinks.
+     - The bias leg that feeds the sink mirror is not cascoded.
+   * - F2
+     - A DC temperature sweep found a second operating point, with SD taking
+       nearly all of P2 and vref at 1.36 to 1.49 V. P1 and P2 were wider than
+       the pg unit, so their share against the sinks changed with pg.
+     - P1 and P2 are each 36 pg units, and the sinks take a fixed quarter.
+   * - F3
+     - The injector never released (vref near 1.47 V at tt), because a sensing
+       pair of W/L 1 could not pull nb above its sinks during injection.
+     - The pair is W/L 8.
+   * - F4
+     - With the pair at W/L 16 (64 um by 4 um), V_SD of SD at ff_hot fell to
+       about 3 V_T. vref rose by 20 mV from 80 to 120 C and the trim ran out of
+       range (code 0, 171 ppm/C after trim).
+     - W/L 8 brought ff_hot to 72 ppm/C after trim (run "signoff sim, first
+       cut, corners").
+
