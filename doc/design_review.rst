@@ -1,15 +1,13 @@
 Design review
 =============
 
-The plan of brovt was reviewed against the specification before any design
-work. Concrete cases were worked through it by reading and by hand calculation
-from the PDK model cards. Nothing in that review was simulated, so every figure
-in its failing cases is a hand estimate. Where the first cut differs from the
-plan, or a figure has since been simulated, the Fix column says so. The last
-column names the testbench, row or open item that covers each case now.
-
-Review of the plan
-------------------
+Before any design work, the design review of the plan worked concrete cases
+through the plan of brovt against the specification, by reading and by hand
+calculation from the PDK model cards. Nothing in that review was simulated, so
+every figure in its failing cases is a hand estimate. Where the first cut
+differs from the plan, or a figure has since been simulated, the Fix column
+says so. The last column names the testbench, row or open item that covers each
+case now.
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +19,10 @@ Review of the plan
      - Fix
      - Covered by
    * - R1
-     - Over 1.62 to 1.98 V at tt the output legs see vdd minus vref while PF
-       sits at its V_SG, and the short Early voltage of the lvt devices makes m
-       follow vdd. The estimate was 110 mV/V and 17 dB of PSRR, against 20 mV/V
-       and 34 dB.
+     - Over 1.62 to 1.98 V at tt the output legs see a V_SD of vdd minus vref
+       while PF sits at its V_SG, and the short Early voltage of the lvt
+       devices makes m follow vdd, for 110 mV/V and 17 dB of PSRR against
+       20 mV/V and 34 dB.
      - serious
      - Every pg mirror device except P1 and P2 has a low-voltage cascode. The
        line bench prints the change of the effective mirror ratio over the
@@ -36,18 +34,16 @@ Review of the plan
        because it omits Abulk, the 2 V_T term and velocity saturation. It also
        assumes the drawn mirror ratio, which is 2 to 3 % off the built one.
      - serious
-     - The model is to use the BSIM4 long-channel forms with constants from
-       single-device benches at the same corner and temperature. It is not
-       built yet.
+     - The model is to use BSIM4 long-channel forms and take its constants from
+       single-device benches at each corner. It is not built yet.
      - open item model (model_agreement)
    * - R3
-     - The ss and ff corners move the nfet_01v8 threshold by only 15 mV at 27
-       C, which leaves 4.5 mV inside the tracking window. A tt reference at 1.8
-       V alone adds 3.6 mV, and the lvt corner or unlike N4 and N6 can take the
-       rest.
+     - At 27 C the ss and ff corners move the nfet_01v8 threshold by only
+       15 mV, which leaves 4.5 mV of tracking window. A tt reference at 1.8 V
+       adds 3.6 mV, and the lvt corner or unlike N4 and N6 take the rest.
      - serious
-     - The tracking bench runs its tt reference at the corner's vdd. N4, N4c
-       and N6 are built from one nfet_01v8 unit (W 5 um, L 2 um), and the
+     - The tracking bench runs its tt reference at the corner's own vdd. N4,
+       N4c and N6 are built from one nfet_01v8 unit (W 5 um, L 2 um), and the
        threshold is measured on that unit.
      - process_tracking
    * - R4
@@ -55,26 +51,23 @@ Review of the plan
        mobility times the overdrive, roughly T to the 0.2. The outlets change
        by about 10 % over temperature, not the 55 % of a true PTAT current.
      - serious
-     - No circuit change, because a strictly PTAT current needs a
-       temperature-stable resistor. The outlet current is held to 3.5 to 6.5 uA
-       at -20, 27 and 120 C at every corner, and the datasheet is to state the
-       measured law.
+     - No circuit change, since a strictly PTAT current needs a
+       temperature-stable resistor. A project row holds the outlets to 3.5 to
+       6.5 uA at -20, 27 and 120 C at every corner, and the datasheet is to
+       give the measured law.
      - outlet_current, open item datasheet
    * - R5
-     - At ss_cold a start-up that releases once vref passes 0.35 V lets go
-       while N6 carries about 0.5 nA, since the injection itself lifts vref.
-       Recovery then takes hundreds of microseconds, and a collapse never
-       re-arms the injector.
+     - At ss_cold a start-up that releases at vref of 0.35 V lets go with N6
+       near 0.5 nA, since the injection lifts vref. Recovery takes hundreds of
+       microseconds, and a collapse never re-arms the injector.
      - serious
-     - Start-up senses nb through a replica of NF at a fifth of its width, with
-       hysteresis from a second replica switched in after release. The startup
-       bench takes the final value from a DC solution of the running circuit,
-       and startup_reaches_final fails a record that does not reach it.
+     - Start-up senses nb through a replica of NF at a fifth of its width, and
+       a second replica switched in after release gives the hysteresis that
+       re-arms it. The startup bench takes the final value from a DC solution.
      - startup_time, startup_reaches_final
    * - R6
      - The injected current returned on vss with the sense stack current, and
-       extraction renumbers devices, so the injection could not be measured and
-       its row could not run.
+       extraction renumbers devices, so the injection row could not run.
      - serious
      - The injector source is the pin vsi. Every testbench ties vsi to vss
        through a 0 V source that meters it.
@@ -89,13 +82,11 @@ Review of the plan
    * - R8
      - At ff_hot the lvt threshold falls to 0.18 V in magnitude, so a
        diode-connected SD keeps about 3 V_T of V_SD and loses 5 % of its
-       current against SA. The 2.3 mV offset moves vref by 13 mV at 120 C only,
-       more than the TC box, and ss at 120 C is 30 mV tighter.
+       current against SA. vref moves 13 mV at 120 C only, beyond the TC box.
      - serious
      - Not fixed as planned. SD is still diode-connected, and the level shift
-       that holds its gate above its drain is an open item. The pair is sized
-       at W/L 8 (32 um by 4 um), which keeps about 4 V_T of V_SD on SD at
-       ff_hot in simulation.
+       of its gate above its drain is an open item. At W/L 8 (32 um by 4 um) SD
+       keeps about 4 V_T of V_SD at ff_hot in simulation (see F4).
      - tc_trimmed at ff_hot, the headroom bench
    * - R9
      - A native nfet_03v3_nvt injector has V_GS near 0 V at 1 uA and below 0 V
@@ -124,39 +115,37 @@ Review of the plan
        by about 4 mV, and the TC budget had no line for it.
      - minor
      - The injector is an nfet_01v8 of 0.42 um by 4 um whose gate is pulled to
-       vss after release. The budget allows 0.5 mV for a leakage below 1 nA.
+       vss after release. The TC budget allows 0.5 mV for a leakage below 1 nA.
      - startup_release
    * - R13
-     - The steered legs conduct at every code, so out_pair draws m0 plus 31
-       units (3.2 uA). Outlet loads fed from the bench vdd would add 10 uA to
-       the supply current.
+     - The steered legs conduct at every code, so out_pair draws m0 plus
+       31 units (3.2 uA). Outlet loads on the bench vdd would add 10 uA of
+       supply current.
      - minor
-     - The budget was corrected to 9.1 uA. The outlet loads have separate
-       supplies in every testbench.
+     - The budget is 9.1 uA. Outlet loads have separate supplies in every
+       testbench.
      - supply_current
    * - R14
-     - With small trim units, mismatch can put the 16-unit leg more than one
-       LSB off its weight, and a line through two codes then picks the wrong
-       code.
+     - Mismatch in small trim units can put the 16-unit leg more than one LSB
+       off its weight, and a two-code line then picks the wrong code.
      - minor
      - Trim units are 10 um2 (pfet_01v8_lvt, 1 um by 10 um), each a separate
-       instance. The trim bench checks the neighbours of the chosen code at
-       both temperatures.
+       instance. The trim bench checks the chosen code's neighbours at both
+       temperatures.
      - tc_trimmed_mismatch
    * - R15
-     - The locked rows come to about 130 signoff runs. At 10 s each that is 10
-       minutes on 8 cores but near 40 on 2.
+     - The locked rows come to about 130 signoff runs. At 10 s each that is
+       10 minutes on 8 cores but near 40 on 2.
      - minor
      - The run time of each bench is printed in the CI log.
      - the CI log
    * - R16
      - The plan took dV_TH/dT as -0.9 mV/K where the model cards give -1.0 to
-       -1.4 mV/K. Corrected, m K4/K6 lies at 2.4 to 3.1 and vref near 0.84 to
-       0.90 V.
+       -1.4 mV/K. Corrected, m K4/K6 is 2.4 to 3.1 and vref 0.84 to 0.90 V.
      - minor
      - Mid-scale was centred from a tt run. The first cut lands lower, about
-       0.75 V at tt in simulation, because the built overdrive is smaller than
-       the square-law estimate.
+       0.75 V at tt in simulation, since the built overdrive is below the
+       square-law figure.
      - function_typical, function_corners
 
 Second review
@@ -171,22 +160,20 @@ Second review
      - Fix
      - Covered by
    * - S1
-     - A core that never starts can pass both start-up rows. The final value
-       was to come from the same transient, so a core that creeps up slowly
-       would look settled.
+     - A core that never starts can pass both start-up rows. Its final value
+       was to come from the same transient, so a slow creep would look settled.
      - The final value comes from a DC solution at the same corner, temperature
-       and sample and must lie within 0.5 to 1.1 V. A record that does not
-       reach it fails the bench, and startup_reaches_final bounds the error of
-       the last sample at 1 %.
+       and sample and must lie within 0.5 to 1.1 V. A record that misses it
+       fails, and startup_reaches_final bounds the last sample's error at 1 %.
      - startup_time, startup_reaches_final
    * - S2
      - Trimming with an ordinary meter on vref picks the wrong code. The output
        resistance is near 100 kOhm, so a 10 MOhm meter moves vref by 8 to 12 mV
        and the code is chosen on a false slope.
      - The trim procedure calls for a gate-input buffer or a meter of at least
-       1 GOhm, pad leakage included. The trim bench places 1 GOhm on vref while
-       it chooses the code and prints the shift at 120 C (meter_shift_mv),
-       which trim_meter_shift holds to 0.5 mV.
+       1 GOhm including pad leakage. The trim bench puts 1 GOhm on vref while
+       it picks the code and prints the shift at 120 C (meter_shift_mv), which
+       trim_meter_shift holds to 0.5 mV.
      - trim_meter_shift, tc_trimmed
 
 Found in simulation
@@ -221,4 +208,3 @@ These failures were met in simulation while the first cut was built.
        range (code 0, 171 ppm/C after trim).
      - W/L 8 brought ff_hot to 72 ppm/C after trim (run "signoff sim, first
        cut, corners").
-
