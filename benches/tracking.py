@@ -31,6 +31,9 @@ def measure(name, header=None):
     return vref, cc_threshold(sweep["x"], sweep["id"], UNIT_W, UNIT_L)
 
 
+if os.environ["SIGNOFF_PROCESS"] == "tt":
+    raise SystemExit("tracking compares a slow or fast corner with tt, so it has no ratio at tt itself")
+
 vref_corner, vth_corner = measure("corner")
 vref_typical, vth_typical = measure("typical", typical)
 print(f"vref_delta_mv = {(vref_corner - vref_typical) * 1e3:.6g}")

@@ -17,6 +17,7 @@ RES_W, RES_L = 5.0, 2.0
 MIRROR_UNITS_PF = 36
 EMITTER_UNITS = 36
 SINK_BIAS_UNITS = 9
+SINK_W, SINK_L = 1, 8
 OUT_BASE_UNITS = 78
 TRIM_BITS = 5
 N4_SERIES = 9
@@ -93,16 +94,16 @@ def ptat_core():
               *chain("n4_", "bq", "vref", N4_SERIES, "twelve units in series give about 54 kohm at 1 uA"),
               *chain("n4c_", "bc", "vref", N4_SERIES, "copy of n4 in the base of q2"), ""]
     lines += ["* sensing pair, each in its own well",
-              mos("sa", "nb", "sg", "ea", "ea", "pfet_01v8_lvt", 32, 4, "w/l of 8: sg clears the sink at ss_cold, and sd keeps 4 vt of vsd at ff_hot"),
-              mos("sd", "sg", "sg", "ed", "ed", "pfet_01v8_lvt", 32, 4)]
+              mos("sa", "nb", "sg", "ea", "ea", "pfet_01v8_lvt", 64, 8, "w/l of 8: sg clears the sink at ss_cold, and sd keeps 4 vt of vsd at ff_hot"),
+              mos("sd", "sg", "sg", "ed", "ed", "pfet_01v8_lvt", 64, 8)]
     for side, node in (("a", "nb"), ("d", "sg")):
         for index in range(1, 5):
-            lines.append(mos(f"ns{side}_{index}", node, "nbias", "vss", "vss", "nfet_01v8", 1, 8,
+            lines.append(mos(f"ns{side}_{index}", node, "nbias", "vss", "vss", "nfet_01v8", SINK_W, SINK_L,
                              "four sink units take a quarter of the emitter leg" if index == 1 else ""))
     lines += ["", "* sink bias",
               *units("pb", SINK_BIAS_UNITS, "nbias", note="nine units, not cascoded, so the bias cannot hold the cascodes off"),
-              *(mos(f"nb0_{index}", "nbias", "nbias", "vss", "vss", "nfet_01v8", 1, 8) for index in range(1, 5)),
-              mos("nbv", "vcas", "nbias", "vss", "vss", "nfet_01v8", 1, 8, "one sink unit feeds the cascode diode"),
+              *(mos(f"nb0_{index}", "nbias", "nbias", "vss", "vss", "nfet_01v8", SINK_W, SINK_L) for index in range(1, 5)),
+              mos("nbv", "vcas", "nbias", "vss", "vss", "nfet_01v8", SINK_W, SINK_L, "one sink unit feeds the cascode diode"),
               mos("pcbd", "vcas", "vcas", "vdd", "vdd", "pfet_01v8_lvt", 0.42, 20,
                   "narrow and long so that every unit keeps about 0.2 V of vsd"), ""]
     lines += ["* compensation", f"xcb nb vss {KIT}cap_mim_m3_1 w=20 l=20 ; about 0.8 pF", ""]
