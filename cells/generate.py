@@ -65,7 +65,7 @@ def wire(net, femto, note):
 
 
 def cascode_bias(tag):
-    """vcas: a diode of a quarter of the unit's W/L at twice the unit current sits about 0.25 V below pg."""
+    """vcas: a diode of a fifth of the unit's W/L at twice the unit current sits 0.2 to 0.3 V below pg."""
     return [
         "* cascode bias",
         *units(f"pcb{tag}", 2, "ub", note="two units into the bias mirror"),
@@ -91,7 +91,7 @@ def ptat_core():
               f"xq2 vss bc ea {KIT}pnp_05v5_W3p40L3p40",
               *(f"xq3_{index} vss bq ed {KIT}pnp_05v5_W3p40L3p40" for index in range(1, 9)), ""]
     lines += ["* n4 and n4c: triode resistors from the shared unit",
-              *chain("n4_", "bq", "vref", N4_SERIES, "twelve units in series give about 54 kohm at 1 uA"),
+              *chain("n4_", "bq", "vref", N4_SERIES, "nine units in series set k4, and with n6 the slope"),
               *chain("n4c_", "bc", "vref", N4_SERIES, "copy of n4 in the base of q2"), ""]
     lines += ["* sensing pair, each in its own well",
               mos("sa", "nb", "sg", "ea", "ea", "pfet_01v8_lvt", 64, 8, "w/l of 8: sg clears the sink at ss_cold, and sd keeps 4 vt of vsd at ff_hot"),
