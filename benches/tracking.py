@@ -13,9 +13,9 @@ vdd = float(os.environ["SIGNOFF_VDD"])
 temp = float(os.environ["SIGNOFF_TEMP"])
 typical = f".lib \"{pdk}\" tt\n.temp {temp:g}\n.param vdd={vdd:g}"
 
-body = fixture(trim_sources=False) + f"""
-vdd vdd 0 {{vdd}}
-* threshold probe: the n6 unit
+body = fixture(trim_sources=False) + "\nvdd vdd 0 {vdd}\n"
+probe = f"""
+* threshold probe: the n6 unit alone
 vprobe_d probe_d 0 {VDS}
 vprobe_g probe_g 0 0
 xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 w={UNIT_W} l={UNIT_L} ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -25,6 +25,9 @@ xprobe probe_d probe_g 0 0 sky130_fd_pr__nfet_01v8 w={UNIT_W} l={UNIT_L} ad=1.45
 def measure(name, header=None):
     session = Session(deck(f"brovt tracking, {name}", body, header), f"tracking_{name}")
     vref = session.values("op\nlet vref_now = v(vref)\nprint vref_now", ["vref_now"])["vref_now"]
+    session.close()
+    header = header or f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+    session = Session("\n".join([f"* brovt threshold, {name}", header, probe, ".end", ""]), f"threshold_{name}")
     session.send(f"dc vprobe_g 0 1.2 0.002\nlet id_probe = -i(vprobe_d)\nwrdata threshold_{name}.txt id_probe")
     session.close()
     sweep = read_table(Path(os.environ["SIGNOFF_DIR"]) / f"threshold_{name}.txt", ["id"])
