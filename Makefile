@@ -24,9 +24,10 @@ netlists: $(VENV)/.done
 unit: $(VENV)/.done
 	$(PYTHON) -m pytest -q tests
 
+SIMS := $(filter-out tracking,$(TYPICAL))
 sim: $(VENV)/.done netlists
-	signoff sim signoff/brovt.toml $(filter-out tracking,$(TYPICAL)) --corner tt --samples 0
-	cat build/signoff/brovt.sim.*/spec/table.md | tail -n +1
+	signoff sim signoff/brovt.toml $(SIMS) --corner tt --samples 0
+	@cat build/signoff/brovt.sim.$$(echo $(SIMS) | tr ' ' '+')/spec/table.md
 
 signoff: $(VENV)/.done netlists
 	@for config in $(CONFIGS); do \

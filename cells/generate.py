@@ -23,7 +23,7 @@ TRIM_BITS = 5
 N4_SERIES = 9
 N6_SERIES = 7
 OUTLET_UNITS = 36
-SINK_UNITS = 15
+SINK_UNITS = 17
 
 
 def mos(name, drain, gate, source, body, model, width, length, note=""):
@@ -152,7 +152,7 @@ def outlets():
     for sink in ("isink1", "isink2"):
         lines += [f"* {sink}: {SINK_UNITS} units on the two diode units",
                   *(mos(f"n{sink}_{index}", sink, "od", "vss", "vss", "nfet_01v8", 2, 4,
-                        "sets 5 uA at 27 C from i near 0.65 uA" if index == 1 else "")
+                        "sets 5 uA at 27 C from i near 0.53 uA" if index == 1 else "")
                     for index in range(1, SINK_UNITS + 1)), ""]
     lines += ["* wire loads", wire("od", 20, "sink gates"), wire("ox", 8, "reference drains"),
               wire("vcas", 5, "cascode gate"), wire("ub", 3, "bias mirror"), ""]

@@ -26,8 +26,8 @@ case now.
      - serious
      - Every pg mirror device except P1 and P2 has a low-voltage cascode. The
        line bench prints the change of the effective mirror ratio over the
-       supply range, 0.026 % in simulation at tt and 27 C (run "signoff sim tt,
-       first cut").
+       supply range, 0.026 % in simulation at tt and 27 C (a signoff sim run
+       of the line bench while designing).
      - line_regulation, psrr_100hz
    * - R2
      - A square-law model with one mobility reads the overdrive 17 to 26 mV low
@@ -52,18 +52,23 @@ case now.
        by about 10 % over temperature, not the 55 % of a true PTAT current.
      - serious
      - No circuit change, since a strictly PTAT current needs a
-       temperature-stable resistor. A project row holds the outlets to 3.5 to
-       6.5 uA at -20, 27 and 120 C at every corner, and the datasheet is to
-       give the measured law.
+       temperature-stable resistor. The estimate did not hold: in simulation
+       the outlets rise by about 50 % from -20 to 120 C (4.1 to 6.0 uA at tt),
+       because the overdrive of N4 grows with temperature. A project row
+       holds them to 3 to 7 uA at -20, 27 and 120 C at every corner, and the
+       datasheet is to give the measured law.
      - outlet_current, open item datasheet
    * - R5
      - At ss_cold a start-up that releases at vref of 0.35 V lets go with N6
        near 0.5 nA, since the injection lifts vref. Recovery takes hundreds of
        microseconds, and a collapse never re-arms the injector.
      - serious
-     - Start-up senses nb through a replica of NF at a fifth of its width, and
-       a second replica switched in after release gives the hysteresis that
-       re-arms it. The startup bench takes the final value from a DC solution.
+     - Start-up senses nb through a replica of NF at a fifth of its width. The
+       replica sinks through a copy of the core current (16 pg units), so a
+       core whose nb floats up with no current keeps the injector on. A
+       second replica switched in after release gives the hysteresis, and a
+       MIM capacitor from vdd holds the injector on while vdd ramps. The
+       startup bench takes the final value from a DC solution (see S1).
      - startup_time, startup_reaches_final
    * - R6
      - The injected current returned on vss with the sense stack current, and
@@ -85,8 +90,10 @@ case now.
        current against SA. vref moves 13 mV at 120 C only, beyond the TC box.
      - serious
      - Not fixed as planned. SD is still diode-connected, and the level shift
-       of its gate above its drain is an open item. At W/L 8 (32 um by 4 um) SD
-       keeps about 4 V_T of V_SD at ff_hot in simulation (see F4).
+       of its gate above its drain is not built. The pair is W/L 8 (64 um by
+       8 um), so SD keeps about 4 V_T of V_SD at ff_hot in simulation (see F4),
+       and the trimmed box TC at ff_hot is 48 ppm/C, 71 ppm/C worst over the
+       mismatch samples.
      - tc_trimmed at ff_hot, the headroom bench
    * - R9
      - A native nfet_03v3_nvt injector has V_GS near 0 V at 1 uA and below 0 V
@@ -206,5 +213,22 @@ These failures were met in simulation while the first cut was built.
      - With the pair at W/L 16 (64 um by 4 um), V_SD of SD at ff_hot fell to
        about 3 V_T. vref rose by 20 mV from 80 to 120 C and the trim ran out of
        range (code 0, 171 ppm/C after trim).
-     - W/L 8 brought ff_hot to 72 ppm/C after trim (run "signoff sim, first
-       cut, corners").
+     - W/L 8 brought ff_hot to 72 ppm/C after trim at 32 um by 4 um, and to
+       48 ppm/C at 64 um by 8 um.
+   * - F5
+     - At ff_hot and 120 C the pair's subthreshold current lifted nb before
+       the core conducted, so the replica released the injector at once and
+       the core crept up on its own in 48 to 50 us.
+     - A MIM capacitor from vdd to the injector gate holds the injector on
+       while vdd ramps. Start-up then takes 16 to 28 us everywhere.
+   * - F6
+     - A DC solution at ff and -20 C had nb, bq and the emitters afloat near
+       1.1 to 1.5 V with no core current and vref at 53 mV, and the replica
+       on nb took it for a running core. A trim search landed in it.
+     - The replica sinks through a copy of the core current, so it can only
+       release the injector while the core conducts.
+   * - F7
+     - process_tracking came out at 0.65 and 0.67, because the offset between
+       ea and ed moved with the PMOS corner. SA and SD at 4 um length run at
+       unequal V_SD.
+     - The pair is 8 um long, and the ratio became 0.74 and 0.77.

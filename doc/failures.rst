@@ -67,6 +67,19 @@ MIM capacitor from vdd to the injector gate holds the injector on while
 vdd ramps. Start-up then took 16 to 22 us at every corner and both
 temperature ends, in every sample.
 
+Dead state with nb afloat
+-------------------------
+
+A trim search at ff_hot found a DC solution at -20 C with no core
+current, vref at 53 mV and nb, bq and both emitters afloat between 1.1
+and 1.5 V. The replica on nb took it for a running core and kept the
+injector off. The replica now sinks through a 2:1 mirror of a copy of
+the core current (16 pg units), so it can only release the injector
+while the core conducts, and the replica is back to a fifth of NF with
+a pull-up of eight 20 um devices. That sample then trimmed to 64 ppm/C,
+the trimmed mismatch run gave 71 ppm/C worst at ff_hot, and start-up
+took 22 to 28 us.
+
 Offset drift of the sensing pair across corners
 -----------------------------------------------
 
