@@ -51,7 +51,13 @@ xmi pg sx vsi vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 p
 * wire loads
 cw_sx sx vss 3f ; replica drain to injector gate
 cw_sy sy vss 2f ; flag
-cw_pu pu1 vss 1f ; pull-up stack
+cw_pu1 pu1 vss 1f ; pull-up stack
+cw_pu2 pu2 vss 1f
+cw_pu3 pu3 vss 1f
+cw_pu4 pu4 vss 1f
+cw_pu5 pu5 vss 1f
+cw_pu6 pu6 vss 1f
+cw_pu7 pu7 vss 1f
 cw_sh sh vss 1f ; hysteresis midpoint
 cw_sc sc vss 2f ; current copy
 cw_sv sv vss 1f ; replica source

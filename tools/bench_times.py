@@ -12,9 +12,11 @@ print(f"{'bench':<10} {'runs':>5} {'mean s':>8} {'max s':>8} {'sum s':>9}")
 for bench in sorted(path for path in folder.iterdir() if path.is_dir()):
     times = []
     for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-        stamps = [entry.stat().st_mtime for entry in run.iterdir() if entry.is_file()]
-        start = (run / "cells.spice").stat().st_mtime if (run / "cells.spice").exists() else min(stamps)
-        times.append(max(stamps) - start)
+        # signoff writes each tool's command line just before it starts the tool
+        starts = [entry.stat().st_mtime for entry in run.glob("*.cmd")]
+        if not starts:
+            raise SystemExit(f"run {run} has no command line, so its start is unknown")
+        times.append(max(entry.stat().st_mtime for entry in run.iterdir() if entry.is_file()) - min(starts))
     if not times:
         raise SystemExit(f"bench {bench.name} left no runs")
     total += sum(times)
