@@ -26,8 +26,8 @@ case now.
      - serious
      - Every pg mirror device except P1 and P2 has a low-voltage cascode. The
        line bench prints the change of the effective mirror ratio over the
-       supply range, 0.026 % in simulation at tt and 27 C (a signoff sim run
-       of the line bench while designing).
+       supply range, 0.09 to 0.14 % over the three corners in the CI run of
+       commit eb45508.
      - line_regulation, psrr_100hz
    * - R2
      - A square-law model with one mobility reads the overdrive 17 to 26 mV low
@@ -53,7 +53,8 @@ case now.
      - serious
      - No circuit change, since a strictly PTAT current needs a
        temperature-stable resistor. The estimate did not hold: in simulation
-       the outlets rise by about 50 % from -20 to 120 C (4.1 to 6.0 uA at tt),
+       the outlets rise by about 47 % from -20 to 120 C (4.1 to 6.0 uA at tt
+       in the CI run of commit eb45508),
        because the overdrive of N4 grows with temperature. A project row
        holds them to 3 to 7 uA at -20, 27 and 120 C at every corner, and the
        datasheet is to give the measured law.
@@ -181,7 +182,7 @@ Second review
        1 GOhm including pad leakage. The trim bench puts 1 GOhm on vref while
        it picks the code and prints the shift at 120 C (meter_shift_mv), which
        trim_meter_shift holds to 0.5 mV.
-     - trim_meter_shift, tc_trimmed
+     - trim_meter_shift, tc_trimmed; with a 10 MOhm meter in its place the trim bench chose code 30 in place of 15 at tt and the meter moved vref by 13.4 mV at 120 C
 
 Found in simulation
 -------------------
@@ -232,3 +233,9 @@ These failures were met in simulation while the first cut was built.
        ea and ed moved with the PMOS corner. SA and SD at 4 um length run at
        unequal V_SD.
      - The pair is 8 um long, and the ratio became 0.74 and 0.77.
+   * - F8
+     - After a trim search with a 10 MOhm meter at tt, a temperature sweep at
+       code 30 settled at vref near 1.10 V and 34 uA, with Q3 drawing a base
+       current of about 2 uA against 3 uA of emitter current. A fresh
+       operating point at the same code is the normal one (0.80 V).
+     - Not fixed. The second operating point is an open item.

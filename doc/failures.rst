@@ -90,3 +90,16 @@ run at unequal V_SD. At 8 um length (64 um by 8 um) the offset moved
 from 1.0 to 1.86 mV and 0.25 mV, and the ratio rose to 0.74 and 0.77.
 Longer sinks (16 um) changed nothing, and a 16 um pair gave the same as
 8 um.
+
+Second operating point at high codes
+------------------------------------
+
+This one is open. A trim search at tt with a 10 MOhm meter in place of
+the 1 GOhm one chose code 30, and the temperature sweep that followed at
+that code settled at vref near 1.10 V with 34 uA drawn. In that state
+N4 carries 6.5 uA against 4.3 uA from NF, so Q3 gives about 2 uA of base
+current from 3.3 uA of emitter current, and bq sits at 0.175 V. A fresh
+operating point at the same code gives the normal 0.80 V. The state was
+reached only after the metered search, not in any run of the
+configuration, but a reference must not hold one, so it stands in the
+list of open items until it is understood and removed.

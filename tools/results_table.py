@@ -32,7 +32,8 @@ def main():
         for record in csv.DictReader(stream):
             corner = record["where"].split()[0]
             found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
-    print(f"Figures on the schematic, from {run}. Each cell is the worst value at that corner, over its temperatures and samples.")
+    print(f"Figures on the schematic, from {run}. Each cell is the worst value at that corner, over its temperatures and samples. "
+          "A row marked n/a at a corner is not held there by the specification.")
     print()
     print("| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist |")
     print("|---|---|---|---|---|---|---|")
@@ -40,7 +41,10 @@ def main():
         cells = []
         for corner in CORNERS:
             numbers = found.get(row["name"], {}).get(corner)
-            cells.append(f"{worst(row, numbers):.4g}" if numbers else "not run")
+            if numbers:
+                cells.append(f"{worst(row, numbers):.4g}")
+            else:
+                cells.append("n/a" if row["name"] in found or corner not in row.get("corners", CORNERS) else "not built")
         kind = "schematic" if row["name"] in found else "not built"
         name = row["name"] + " (stretch)" * row.get("stretch", False)
         print(f"| {name} | {limits(row)} | {row.get('unit', '')} | " + " | ".join(cells) + f" | {kind} |")

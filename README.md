@@ -17,9 +17,33 @@ This is the first cut. Every block is transistors from the PDK, and every figure
 
 ## Results
 
-RESULTS
+Figures on the schematic, from the clean-clone CI run of commit eb45508 (signoff run signoff/brovt.toml, 2026-12-25). Each cell is the worst value at that corner, over its temperatures and samples. A row marked n/a at a corner is not held there by the specification.
 
-The rows are the specification's, as locked, and the project's own rows outlet_current, startup_reaches_final and trim_meter_shift. loop_phase_margin, model_agreement and noise_10khz have no bench yet and stand in the list of open items, signoff/pending, with everything else that is not built.
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|---|
+| tc_trimmed | <= 100 | ppm/C | 4.025 | 28.34 | 48.21 | schematic |
+| tc_trimmed_mismatch | <= 100 | ppm/C | 8.771 | 30.83 | 70.6 | schematic |
+| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | 8.771 | 30.83 | 70.6 | schematic |
+| psrr_100hz | >= 34 | dB | 52.15 | 50.57 | 52.11 | schematic |
+| psrr_100khz | >= 20 | dB | 31.85 | 31.44 | 32.19 | schematic |
+| line_regulation | <= 20 | mV/V | 1.429 | 1.203 | 1.661 | schematic |
+| supply_current | <= 22 | uA | 4.69 | n/a | n/a | schematic |
+| startup_time | <= 50 | us | 26.13 | 28.04 | 24.52 | schematic |
+| startup_release | <= 10 | nA | 0.004776 | 0.002698 | 0.008981 | schematic |
+| headroom | >= 50 | mV | n/a | 85.23 | n/a | schematic |
+| process_tracking | >= 0.7 and <= 1.3 |  | n/a | 0.7375 | 0.7693 | schematic |
+| loop_phase_margin | >= 45 | deg | not built | not built | not built | not built |
+| model_agreement | <= 5 | mV | not built | not built | not built | not built |
+| function_typical | <= 150 | ppm/C | 11.42 | n/a | n/a | schematic |
+| function_corners | >= 0.5 and <= 1.1 | V | 0.7538 | 0.7647 | 0.7502 | schematic |
+| noise_10khz (stretch) | <= 1 | uV/rtHz | not built | not built | not built | not built |
+| outlet_current | >= 3 and <= 7 | uA | 5.978 | 3.725 | 6.671 | schematic |
+| startup_reaches_final | <= 1 | % | 0.000114 | 0.0002594 | 5.929e-05 | schematic |
+| trim_meter_shift | <= 0.5 | mV | 0.1787 | 0.1705 | 0.1962 | schematic |
+
+The table was typed out by tools/results_table.py from that run's spec/values.csv.
+
+The rows are the specification's, as locked, and the project's own rows outlet_current, startup_reaches_final and trim_meter_shift. At ss_cold the least headroom margin (85 mV) is set by the unit of the smallest trim leg in out_pair. loop_phase_margin, model_agreement and noise_10khz have no bench yet and stand in the list of open items, signoff/pending, with everything else that is not built.
 
 ## Pins
 
