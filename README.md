@@ -93,7 +93,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench at tt without mismatch and prints the typical table |
+| `make sim` | runs every bench but tracking (which compares ss and ff with tt) at tt without mismatch, and prints the typical table |
 | `make test` | runs the unit tests and `signoff run` on every configuration in signoff/, prints each bench's run time and the open items |
 | `.ci/run` | installs what the project uses and calls `make test` |
 
