@@ -21,9 +21,13 @@ def fixture(trim_sources=True):
     return text
 
 
+def models(header=None):
+    """The given model lines, or the corner's own header from signoff."""
+    return header or f'.include "{os.environ["SIGNOFF_HEADER"]}"'
+
+
 def deck(title, body, header=None):
-    header = header or f'.include "{os.environ["SIGNOFF_HEADER"]}"'
-    return "\n".join([f"* {title}", header, f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+    return "\n".join([f"* {title}", models(header), f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
                       f'.include "{ROOT}/cells/core.spice"', f'.include "{ROOT}/cells/brovt.spice"', body, ".end", ""])
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from brovtmeas import cc_threshold, read_table
 
-from .session import Session, deck, fixture
+from .session import Session, deck, fixture, models
 
 UNIT_W, UNIT_L = 5, 2
 VDS = 0.1
@@ -26,8 +26,7 @@ def measure(name, header=None):
     session = Session(deck(f"brovt tracking, {name}", body, header), f"tracking_{name}")
     vref = session.values("op\nlet vref_now = v(vref)\nprint vref_now", ["vref_now"])["vref_now"]
     session.close()
-    header = header or f'.include "{os.environ["SIGNOFF_HEADER"]}"'
-    session = Session("\n".join([f"* brovt threshold, {name}", header, probe, ".end", ""]), f"threshold_{name}")
+    session = Session("\n".join([f"* brovt threshold, {name}", models(header), probe, ".end", ""]), f"threshold_{name}")
     session.send(f"dc vprobe_g 0 1.2 0.002\nlet id_probe = -i(vprobe_d)\nwrdata threshold_{name}.txt id_probe")
     session.close()
     sweep = read_table(Path(os.environ["SIGNOFF_DIR"]) / f"threshold_{name}.txt", ["id"])

@@ -58,7 +58,7 @@ The rows are the specification's, as locked, and the project's own rows outlet_c
 
 ## Blocks
 
-Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets are regular arrays of one pg mirror unit (pfet_01v8_lvt, 1 um by 10 um), so they are typed out by cells/generate.py, which holds the sizes and the reasons for them. startup, core and brovt are hand-written.
+Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets are regular arrays of one pg mirror unit (pfet_01v8_lvt, 1 um by 10 um), so they are typed out by cells/generate.py, which holds the sizes and the reasons for them. core and brovt are hand-written, and so is startup but for its 16-unit copy of the core current, whose repeated lines were typed out once by a throwaway loop.
 
 | Block | Contents |
 |---|---|
