@@ -10,5 +10,20 @@ let isink_ua = -i(vload1) * 1e6
 print isink_ua
 let isink_ua = -i(vload2) * 1e6
 print isink_ua
+
+* compliance, each load's supply swept with the other at vdd
+let top = @vload1[dc]
+dc vload1 0.3 $&top 0.02
+let isink1_ua = -i(vload1) * 1e6
+wrdata outlet1_pin.txt v(isink1) isink1_ua
+let top = @vload2[dc]
+dc vload2 0.3 $&top 0.02
+let isink2_ua = -i(vload2) * 1e6
+wrdata outlet2_pin.txt v(isink2) isink2_ua
+
+dc temp -20 120 5
+let isink1_ua = -i(vload1) * 1e6
+let isink2_ua = -i(vload2) * 1e6
+wrdata outlets_temp.txt isink1_ua isink2_ua
 .endc
 .end
