@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops
 
-.PHONY: all sim crossings test unit netlists layout signoff clean
+.PHONY: all sim crossings plots test unit netlists layout signoff clean
 
 all: test
 
@@ -56,6 +56,19 @@ test: unit signoff
 crossings: $(VENV)/.done netlists layout
 	signoff sim tools/crossings.toml tempco trim startup headroom outlets --samples 0
 	@cat build/signoff/crossings.sim.tempco+trim+startup+headroom+outlets/spec/table.md
+
+# datasheet plots, outside CI; PLOTS picks some of them (tempco trim psrr startup codes outlets)
+RUN_DIR := build/signoff/brovt
+CODES := build/model/codes.csv
+COMMIT = $(shell git rev-parse --short HEAD)
+PLOTS :=
+
+$(VENV)/.plots: $(VENV)/.done
+	$(PYTHON) -m pip install -q matplotlib
+	touch $@
+
+plots: $(VENV)/.plots
+	$(PYTHON) -m tools.plots $(RUN_DIR) --commit $(COMMIT) --codes $(CODES) $(addprefix --only ,$(PLOTS))
 
 clean:
 	rm -rf build
