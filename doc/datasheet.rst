@@ -1,0 +1,684 @@
+brovt datasheet
+===============
+
+brovt is a resistorless, amplifier-free voltage reference on the SKY130 PDK.
+Its output vref sits near the zero-kelvin extrapolated threshold of
+nfet_01v8, so it also serves as an on-chip process monitor. Five static pins
+trim its temperature slope, and two current sinks of about 5 uA carry copies
+of the core current to the laser driver and the receiver. Every block is
+built from transistors, MIM capacitors and PNPs of the PDK.
+
+Function
+--------
+
+ptat_core sets the core current I and drives the PMOS gate line pg.
+out_pair mirrors a multiple m of I into N6, a diode-connected nfet_01v8
+whose gate voltage is vref. The outlets mirror I into the two sinks, and the
+start-up injects current into pg until the core conducts.
+
+::
+
+            vdd ───────┬──────────────┬──────────────┬───────────────┐
+                       │              │              │               │
+  trim[4:0] ──►  ┌──────────┐  pg  ┌───────────┐  pg ┌─────────┐    ┌─────────┐
+                 │ out_pair ◄──────┤ ptat_core ├─────► outlets ├──► isink1, isink2
+        vref ◄───┤          ├──────►           │     └─────────┘    │ startup │
+                 └──────────┘ vref └──┬────▲───┘                    └──┬───┬──┘
+                                      │    └──────── pg (inject) ──────┘   │
+                                      └───────────── nb (sense) ───────────┘
+
+Two pnp_05v5 devices at a 1:8 emitter ratio (Q2 and Q3) run at equal emitter
+currents, and the sensing pair SA and SD compares their emitters and drives
+NF's gate nb until V_T ln 8 stands across N4, an nfet_01v8 in deep triode
+whose gate is vref. The current in N4 is I. N6 carries m I in saturation and
+shares its gate voltage with N4, so mobility cancels and to first order
+
+::
+
+    vref = V_TH + 2 m (K4 / K6) V_T ln 8
+
+where V_TH is the threshold of nfet_01v8, V_T is kT/q, and K4 and K6 are the
+aspect ratios of N4 and N6. The second term is a PTAT overdrive. It cancels
+the threshold's negative slope when 2 m (K4 / K6) (k / q) ln 8 equals
+-dV_TH/dT, and vref is then the threshold extrapolated to 0 K. N4 and N6 are
+each three units of one 5 um by 3 um device in series, so K4 / K6 is 1. m
+is (85 + code) / 50, the pg units of the output legs over the 50 of PF, the
+mirror reference. The first-order form leaves out the body factor, the
+triode's V_DS/2 term and velocity saturation, so mid-scale was centred in
+simulation rather than from the equation. The technique is that of "A novel
+voltage reference without the operational amplifier and resistors" (J. L.
+Zhou, W. L. Deng, X. Y. Ma, J. K. Huang, International Journal of Research in
+Engineering and Science, vol. 3, no. 12), with its three feedback loops in
+place of an amplifier.
+
+Pins
+----
+
+The ranges are from the CI run of commit 2414ee9 on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 30 40
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - vss
+     - ground
+     - 0 V
+     -
+   * - vsi
+     - ground
+     - 0 V
+     - return of the start-up injector, tied to vss in use and metered in test
+   * - vref
+     - output
+     - 0.7239 to 0.7486 V at mid-scale at the three corners, 0.656 to 0.802 V
+       at codes 0 and 31 at -20 and 120 C at the three corners
+     - drives gate inputs only, with 1 pF of load, and rises to at most
+       0.934 V during start-up (ff_hot, code 31, -20 C)
+   * - trim0 to trim4
+     - static input
+     - vss or vdd
+     - trim4 is the MSB and code 10000 is mid-scale. Each pin drives only
+       the gates of an inverter and must never float.
+   * - isink1, isink2
+     - current sink
+     - 3.91 to 6.54 uA over -20 to 120 C at the three corners, 4.94 uA at tt
+       and 27 C
+     - each into a diode-connected pfet_01v8 load in the testbenches
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V. Start-up was simulated with a ramp from 0 V to vdd in
+       10 us.
+   * - Temperature
+     - -20 to 120 C
+   * - Load on vref
+     - Gate inputs and 1 pF. The output resistance is near 100 kOhm (design
+       review, case S2), so a resistive load moves vref. The loop margins
+       were simulated with 1 pF only.
+   * - Outlets
+     - Each sink is nine nfet_01v8 units (2 um by 4 um). outlet_current
+       holds it into a diode-connected pfet_01v8 (4 um by 1 um) fed from its
+       own supply at vdd, and at that load only. The compliance aimed at is
+       0.3 V to vdd (brovt architecture, section Ports), and outlets_pin.png
+       gives the current against the pin voltage.
+   * - vsi
+     - Tied to vss in use. A meter on vsi must hold it at vss (the
+       testbenches use a 0 V source), since the sources of the injector's
+       current limit sit on that pin.
+   * - Trim pins
+     - Static at vss or vdd. The testbenches drive them through 1 kOhm.
+
+Electrical characteristics
+--------------------------
+
+Each figure is the worst at that corner over its temperatures and mismatch
+samples. The ext columns hold figures of the extracted core, from the
+clean-clone CI run of commit 2414ee9 (``signoff run signoff/brovt.toml``),
+which simulates the extracted core with the start-up and the outlets as
+schematics. n/a marks a row that is not held at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 22 46
+
+   * - Corner
+     - Process
+     - Supply and temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.8 V, 27 C
+     - nominal
+   * - ss_cold
+     - ss
+     - 1.62 V, -20 C
+     - res and cap high
+   * - ff_hot
+     - ff
+     - 1.98 V, 120 C
+     - res and cap low
+
+A row held at other temperatures runs at the corner's process, supply and
+passives at each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 10 8 11 11 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Unit
+     - tt ext
+     - ss_cold ext
+     - ff_hot ext
+   * - tc_trimmed
+     - box TC of vref from -20 to 120 C after the two-temperature trim
+     - <= 100
+     - ppm/C
+     - 10.77
+     - 6.471
+     - 28.40
+   * - tc_trimmed_mismatch
+     - as tc_trimmed, 20 mismatch samples each trimmed on its own
+     - <= 100
+     - ppm/C
+     - 12.95
+     - 6.666
+     - 36.81
+   * - tc_trimmed_stretch (stretch)
+     - as tc_trimmed_mismatch
+     - <= 50
+     - ppm/C
+     - 12.95
+     - 6.666
+     - 36.81
+   * - psrr_100hz
+     - 100 Hz, 1 pF on vref, at -20, 27 and 120 C
+     - >= 34
+     - dB
+     - 60.70
+     - 60.76
+     - 55.48
+   * - psrr_100khz
+     - 100 kHz, 1 pF on vref, at -20, 27 and 120 C
+     - >= 20
+     - dB
+     - 25.07
+     - 24.57
+     - 25.48
+   * - line_regulation
+     - box change of vref over 1.62 to 1.98 V at 27 C, divided by 0.36 V
+     - <= 20
+     - mV/V
+     - 0.3578
+     - 0.3803
+     - 0.4050
+   * - supply_current
+     - 27 C, 1.8 V, both outlets loaded, outlet current excluded
+     - <= 22
+     - uA
+     - 8.655
+     - n/a
+     - n/a
+   * - startup_time
+     - vref within 1 % of its DC value after a 10 us ramp, -20 and 120 C,
+       4 mismatch samples, mid-scale
+     - <= 50
+     - us
+     - 31.93
+     - 40.59
+     - 27.96
+   * - startup_release
+     - current in vsi over the last 10 us of the 100 us start-up record,
+       same runs
+     - <= 10
+     - nA
+     - 0.01295
+     - 0.008733
+     - 0.02129
+   * - headroom
+     - least V_DS above V_dsat of every device meant to be saturated
+     - >= 50
+     - mV
+     - n/a
+     - 101.6
+     - n/a
+   * - process_tracking
+     - change of vref over the change of the constant-current threshold of
+       nfet_01v8 against tt at the corner's supply, 27 C, mid-scale
+     - 0.7 to 1.3
+     -
+     - n/a
+     - 0.8351
+     - 0.8561
+   * - loop_phase_margin
+     - least phase margin of the core's loops by Tian's method, at -20, 27
+       and 120 C
+     - >= 45
+     - deg
+     - 50.66
+     - 49.29
+     - 52.22
+   * - function_typical
+     - box TC from -20 to 120 C at mid-scale, untrimmed
+     - <= 150
+     - ppm/C
+     - 14.78
+     - n/a
+     - n/a
+   * - function_corners
+     - vref at mid-scale at the corner's temperature
+     - 0.5 to 1.1
+     - V
+     - 0.7340
+     - 0.7486
+     - 0.7239
+   * - noise_10khz (stretch)
+     - output noise density at 10 kHz from .noise, at the corner's
+       temperature
+     - <= 1
+     - uV/rtHz
+     - 0.7127
+     - 0.7060
+     - 0.7194
+
+The project holds brovt to the further rows below, in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 10 8 11 11 10
+
+   * - Row
+     - Condition
+     - Limit
+     - Unit
+     - tt ext
+     - ss_cold ext
+     - ff_hot ext
+   * - outlet_current
+     - each outlet into its load at -20, 27 and 120 C, least and greatest
+     - 3 to 7
+     - uA
+     - 4.126 to 6.156
+     - 3.913 to 5.850
+     - 4.323 to 6.539
+   * - startup_reaches_final
+     - error of vref at the end of the start-up record against its DC value
+     - <= 1
+     - %
+     - 5.194e-06
+     - 3.225e-05
+     - 6.102e-06
+   * - startup_end_codes
+     - start-up time at codes 0 and 31, -20 and 120 C
+     - <= 50
+     - us
+     - 36.99
+     - 44.47
+     - 33.90
+   * - headroom_corners
+     - as headroom, at -20 and 120 C
+     - >= 50
+     - mV
+     - n/a
+     - 67.07
+     - 56.23
+   * - trim_meter_shift
+     - shift of vref at 120 C caused by the 1 GOhm trim meter at the chosen
+       code
+     - <= 0.5
+     - mV
+     - 0.1032
+     - 0.1058
+     - 0.1059
+   * - output_path_peak
+     - largest peak return ratio of the loop breaks that never reach unity
+       gain, at -20, 27 and 120 C
+     - <= 0.8
+     -
+     - 0.7231
+     - 0.7196
+     - 0.7266
+   * - seeded_solutions
+     - largest distance of a seeded DC solution from the running vref, codes
+       0, 16 and 31, at -20, 27 and 120 C
+     - <= 1
+     - mV
+     - 0.00829
+     - 0.002718
+     - 0.00676
+
+Model
+-----
+
+The model's agreement with the transistors (model_agreement) and its
+predictions are added with the model.
+
+Outlet current
+--------------
+
+Each outlet sinks 4.5 times the core current I. A leg of 50 pg units feeds
+two nfet_01v8 diode units, and each sink has nine. I is V_T ln 8 across N4,
+whose conductance is proportional to mobility times its overdrive. To first
+order that overdrive is PTAT, so I follows mu(T) T squared, about T to the
+power 0.2 with the PDK's mobility exponent (brovt architecture, section
+Ports, and the design review, case R4). The current is therefore not
+strictly PTAT, which would take a temperature-stable resistor that this
+design leaves out.
+
+The simulated current rises faster than that estimate, because the overdrive
+of N4 grows with temperature (design review, case R4). From -20 to 120 C it
+rises by 49 % at tt, where a PTAT current would rise by 55 %. A power law
+through the two end points has an exponent of 0.91 at tt, 0.91 at ss_cold
+and 0.94 at ff_hot. Both outlets give the same current to four digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - tt ext (uA)
+     - ss_cold ext (uA)
+     - ff_hot ext (uA)
+   * - -20 C
+     - 4.126
+     - 3.913
+     - 4.323
+   * - 27 C
+     - 4.941
+     - 4.713
+     - 5.154
+   * - 120 C
+     - 6.156
+     - 5.850
+     - 6.539
+
+The figures are from the outlets bench in the CI run of commit 2414ee9, at
+mid-scale, with each corner's process, supply and passives.
+
+Start-up
+--------
+
+The core has a zero-current state, which the start-up removes. An nfet_01v8
+injector pulls pg down from PF, which turns on every pg leg. Its source runs
+through a current limit of 24 nfet_01v8 units, which mirror a copy of the
+weak pull-up and so limit the injection to about 1 to 3 uA, and the limit's
+source is the pin vsi.
+
+The injector's gate is held high by a weak pull-up of eight pfet_01v8 of
+0.42 um by 20 um in series. The sense stack pulls it down. It is a replica
+of NF on nb (40 um by 1 um, a tenth of NF) in series with a sink that
+mirrors a copy of the core current from four pg units. The replica can
+release the injector only when nb has risen and the core carries current,
+so a state with nb afloat and no core current keeps the injector on. Once
+released, an inverter switches in a second replica, which gives hysteresis,
+and nb must fall further before the injector re-arms. A 16 um by 16 um MIM
+capacitor from vdd to the injector's gate holds the injector on while vdd
+ramps, because at 120 C the sensing pair's leakage lifts nb before the core
+conducts.
+
+Every testbench ties vsi to vss through a 0 V source, and the current in it
+is the injection. After release it is the injector's leakage, and the row
+startup_release takes its mean over the last 10 us of a 100 us record. On a
+part the same current is read with an ammeter from vsi to vss once vref has
+settled.
+
+The start-up records of the CI run of commit 2414ee9 (extracted core, 4
+mismatch samples at mid-scale and the nominal part at codes 0 and 31, each
+at -20 and 120 C) give the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt ext
+     - ss_cold ext
+     - ff_hot ext
+   * - start-up time, mid-scale (us)
+     - 24.34 to 31.93
+     - 27.49 to 40.59
+     - 22.00 to 27.96
+   * - start-up time, codes 0 and 31 (us)
+     - 21.89 to 36.99
+     - 22.66 to 44.47
+     - 19.84 to 33.90
+   * - peak of vref (V)
+     - 0.889
+     - 0.847
+     - 0.934
+   * - peak current in vsi (uA)
+     - 1.76
+     - 0.95
+     - 2.96
+   * - current in vsi below 10 nA from (us)
+     - 16.1 to 21.7
+     - 22.0 to 32.1
+     - 13.1 to 16.6
+   * - current in vsi at the end of the record (nA)
+     - 0.01295
+     - 0.008733
+     - 0.02129
+
+Times count from the start of the ramp. The start-up time is the last entry
+of vref into a band of 1 % about its DC value at the same corner,
+temperature, sample and code.
+
+Trim
+----
+
+The code is the binary number on trim4 to trim0, with trim4 as the MSB. The
+pin of bit n steers a leg of 2^n pg units into N6 when it is at vdd, or into
+vss when it is at vss, so pg carries the same load at every code. Each code
+adds one unit to the 85 of the base leg, so m rises by 0.02 a code from 1.70
+at code 0 to 2.32 at code 31, with 2.02 at mid-scale (code 16, 10000).
+vref and its slope against temperature both rise with the code. In the
+CI run of commit 2414ee9 (extracted core) one code moved the change of vref
+from -20 to 120 C by 0.99 to 1.05 mV, and over the 21 runs of each corner
+(the nominal part and 20 mismatch samples) the trim bench chose codes 13 to
+19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot.
+
+Two-temperature trim
+~~~~~~~~~~~~~~~~~~~~
+
+Each part is trimmed at -20 and 120 C, as the trim bench does. vref must be
+read through a gate-input buffer or a meter of at least 1 GOhm including pad
+leakage. With 1 GOhm on vref the trim bench moved vref by 0.103 to 0.106 mV
+at 120 C at the chosen code (trim_meter_shift in the CI run of commit
+2414ee9). With a 10 MOhm meter in its place the trim bench chose code 30 in
+place of 15 at tt, and the meter moved vref by 13.4 mV at 120 C (the design
+review, second review, case S2).
+
+1. Read vref at codes 8 and 24 at -20 C and at 120 C. The drift of a code
+   is D(code) = vref(120 C) - vref(-20 C).
+2. Take the code from the line through the two drifts. With
+   s = (D(24) - D(8)) / 16, the predicted code is the code from 0 to 31 that
+   brings D(8) + s (code - 8) nearest to zero, that is the integer nearest
+   to 8 - D(8) / s. A tie goes to the code nearer mid-scale, then to the
+   lower code. A part whose two drifts are equal has no slope and fails.
+3. Read vref at the predicted code and its neighbours (those of codes 0 to
+   31) at both temperatures, and keep the code with the least absolute
+   drift, with ties broken as in step 2. The neighbour check guards against
+   a trim leg that mismatch has moved off its weight (design review, case
+   R14).
+4. Hold the chosen code on the trim pins, ramp vdd from 0 V and read the
+   current in vsi once vref has settled. It must be below 10 nA, the
+   specification's limit for startup_release.
+
+The neighbours are not known until both probe temperatures have been read.
+A test flow that should pass each temperature once can read vref at every
+code at the first temperature.
+
+In the CI run of commit 2414ee9 (extracted core) the nominal part at tt went
+as follows. The probes gave D(8) = -9.231 mV and D(24) = 7.522 mV, so s was
+1.047 mV a code and the line crossed zero at 16.82. The predicted code was
+17, and its neighbours gave the drifts below, so code 17 was kept and the
+box TC after trim was 10.77 ppm/C. At ss_cold the line gave 19, and the
+neighbour check kept 18 (-0.542 mV against 0.707 mV at 19).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - vref at -20 C (V)
+     - vref at 120 C (V)
+     - Drift (mV)
+   * - 16
+     - 0.73488
+     - 0.73404
+     - -0.840
+   * - 17
+     - 0.73832
+     - 0.73874
+     - 0.416
+   * - 18
+     - 0.74060
+     - 0.74187
+     - 1.265
+
+Trim code from the model
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+In this procedure one code is measured at both temperatures, and the model
+supplies the slope per code.
+
+Simulation
+----------
+
+A deck instantiates brovt from cells/brovt.spice and includes its blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - File
+     - Contents
+   * - cells/brovt.spice
+     - brovt (core, startup and outlets, with the wire loads of pg and nb)
+   * - cells/core.spice
+     - core, the drawn cell (ptat_core and out_pair)
+   * - cells/ptat_core.spice, cells/out_pair.spice
+     - the blocks of core, typed out by cells/generate.py
+   * - cells/startup.spice
+     - startup
+   * - cells/outlets.spice
+     - outlets, typed out by cells/generate.py
+
+The schematic of ptat_core and out_pair carries no wire loads, because the
+drawn core takes them from extraction. For the extracted core, include the
+netlist that ``signoff run signoff/brovt.toml`` writes to
+build/signoff/brovt/netlists/core.spice in place of cells/core.spice,
+cells/ptat_core.spice and cells/out_pair.spice.
+
+The models come from the PDK's combined library,
+$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, at section tt, ss or
+ff. The binned library under libs.tech/ngspice has no model for NF's width
+of 400 um. The ss_cold and ff_hot corners also switch the passives, and the
+deck of any run under build/signoff/brovt/spec/ shows the parameter files
+that make them. ngspice needs the PDK's own start-up settings in a
+.spiceinit file in the directory where it runs (the PDK ships them as
+libs.tech/combined/spinit).
+
+::
+
+    set ngbehavior=hsa
+    set ng_nomodcheck
+
+The first line selects HSPICE compatibility. The second skips the model
+check, because without it the ss cards stop with "Pclm is not positive" on
+the pfet_01v8 of 0.42 um by 20 um in the start-up. A .noise analysis needs
+the sparse solver (``.options sparse``), since KLU returns wrong noise
+densities, and the supply source must carry ``ac 1`` as the noise input.
+
+The operating point needs dynamic gmin stepping. The testbenches fail a run
+whose operating point needs more (true gmin stepping, source stepping or a
+transient operating point), because a run that did so once carried an
+inflated junction leakage into its later sweeps and showed a false state at
+1.1 V (design failures, section "Second operating point at high codes").
+
+A minimal deck, run from the project root, with $PDK_ROOT written out:
+
+::
+
+    brovt at tt, mid-scale
+    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .include cells/brovt.spice
+    .include cells/core.spice
+    .include cells/ptat_core.spice
+    .include cells/out_pair.spice
+    .include cells/startup.spice
+    .include cells/outlets.spice
+
+    vdd vdd 0 1.8
+    xref vdd 0 0 vref 0 0 0 0 vdd isink1 isink2 brovt
+    cload vref 0 1p
+
+    vload1 load1 0 1.8
+    xload1 isink1 isink1 load1 load1 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+    vload2 load2 0 1.8
+    xload2 isink2 isink2 load2 load2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+    .control
+    op
+    print v(vref) i(vload1)
+    dc temp -20 120 5
+    print v(vref)
+    .endc
+    .end
+
+The pins follow the order vdd vss vsi vref trim0 to trim4 isink1 isink2, so
+this deck sets code 10000. Run with ngspice 45 on the schematic core, it
+gives vref of 0.7334 V and 4.08 uA in each outlet at 27 C, and a box of
+17.64 ppm/C from -20 to 120 C.
+
+Figures
+-------
+
+.. image:: vref_corners.png
+   :alt: vref against temperature at the three corners
+
+vref against temperature at mid-scale at tt, ss_cold and ff_hot (tempco
+bench, CI run of commit 2414ee9, extracted core).
+
+.. image:: vref_trimmed.png
+   :alt: trimmed vref against temperature over the mismatch samples
+
+vref against temperature for the 20 mismatch samples of each corner, each at
+its own trimmed code (trim bench, CI run of commit 2414ee9, extracted core).
+
+.. image:: psrr.png
+   :alt: supply rejection against frequency
+
+Supply rejection at vref against frequency at 27 C at the three corners
+(psrr bench, extracted core). The CI run of commit 2414ee9 kept no AC curve,
+so the footer of the plot names the run that made it.
+
+.. image:: startup.png
+   :alt: start-up transient
+
+vref and the current in vsi during a supply ramp from 0 V to vdd in 10 us
+at the three corners (startup bench, CI run of commit 2414ee9, extracted
+core).
+
+.. image:: vref_code.png
+   :alt: vref against trim code
+
+vref against the trim code at -20, 27 and 120 C at tt. The footer of the
+plot names its run and whether its points come from the model, the schematic
+or the extracted core.
+
+.. image:: outlets_temp.png
+   :alt: outlet current against temperature
+
+Outlet current against temperature at mid-scale at the three corners
+(outlets bench, extracted core). The CI run of commit 2414ee9 kept no sweep,
+so the footer of the plot names the run that made it.
+
+.. image:: outlets_pin.png
+   :alt: outlet current against pin voltage
+
+Outlet current against the voltage of the outlet pin from 0.3 V to vdd
+(outlets bench, extracted core). The CI run of commit 2414ee9 kept no sweep,
+so the footer of the plot names the run that made it.
+
+.. image:: core_layout.png
+   :alt: layout of the core
+
+The drawn core (ptat_core and out_pair) as layout/core.py draws it, pictured
+by tools/layout_png.py. Its area is 10581 um2 in the CI run of commit
+2414ee9 (signoff/core.toml).
