@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops
 
-.PHONY: all sim crossings plots test unit netlists layout signoff clean
+.PHONY: all sim crossings codes plots test unit netlists layout signoff clean
 
 all: test
 
@@ -47,6 +47,8 @@ signoff: $(VENV)/.done netlists layout
 	done
 	@echo "== trim codes chosen per corner"
 	@$(PYTHON) tools/trim_codes.py build/signoff/brovt
+	@echo "== the model's spread and trim codes against the trim bench's samples"
+	@$(PYTHON) -m tools.model_report build/signoff/brovt
 	@echo "== open items (signoff/pending)"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
 
@@ -56,6 +58,11 @@ test: unit signoff
 crossings: $(VENV)/.done netlists layout
 	signoff sim tools/crossings.toml tempco trim startup headroom outlets --samples 0
 	@cat build/signoff/crossings.sim.tempco+trim+startup+headroom+outlets/spec/table.md
+
+# vref against temperature at all 32 codes, model and extracted core, outside CI; the record is in the datasheet
+codes: $(VENV)/.done netlists layout
+	signoff sim tools/codes.toml codes --samples 0
+	$(PYTHON) -m tools.codes_table build/signoff/codes.sim.codes build/model
 
 # datasheet plots, outside CI; PLOTS picks some of them (tempco trim psrr startup codes outlets)
 RUN_DIR := build/signoff/brovt

@@ -3,6 +3,8 @@ import re
 from brovtmeas import MeasureError
 
 PREFIX = "sky130_fd_pr__"
+# extraction names a net of a lower level after its path, x1/n or x1_n
+LOWER = re.compile(r"^(?:xptat|xout|xcore)[_/.]")
 MOS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 FIXED_NODES = {"c": 2, "r": 2, "l": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4, "k": 0}
 BREAKS = {
@@ -295,3 +297,45 @@ def instance_path(netlist, target):
     if len(paths) != 1:
         raise MeasureError(f"expected one instance of {target} below the top level, found {len(paths)}")
     return ".".join(paths[0])
+
+
+def local(net):
+    while LOWER.match(net):
+        net = LOWER.sub("", net, count=1)
+    return net
+
+
+def flatten(netlist, name):
+    """Every element of subcircuit name and of the levels below it, in one Subckt whose nets carry local names."""
+    if name not in netlist.subckts:
+        raise MeasureError(f"no subcircuit {name}")
+    flat = Subckt(name, [local(port) for port in netlist.subckts[name].ports])
+    owners = {}
+
+    def resolve(path, mapping, node):
+        if node in mapping:
+            return mapping[node]
+        net = local(node)
+        owner = owners.setdefault(net, (path, node))
+        if owner != (path, node):
+            raise MeasureError(f"net {net} stands for {node} in {'.'.join(path) or name} and in {'.'.join(owner[0]) or name}")
+        return net
+
+    def walk(subckt, path, mapping, models):
+        for item in subckt.elements:
+            nodes = [resolve(path, mapping, node) for node in item.nodes]
+            child = netlist.subckts.get(item.model) if item.name[0] == "x" else None
+            if child is None:
+                copy = Element(item.line, item.tokens, nodes, item.model)
+                copy.name = "/".join(path + [item.name])
+                flat.elements.append(copy)
+                continue
+            if item.model in models:
+                raise MeasureError(f"subcircuit {item.model} contains itself")
+            if len(nodes) != len(child.ports):
+                raise MeasureError(f"{item.name} gives {len(nodes)} nodes to {item.model}, which has {len(child.ports)} ports")
+            walk(child, path + [item.name], dict(zip(child.ports, nodes)), models + [item.model])
+
+    top = netlist.subckts[name]
+    walk(top, [], {port: local(port) for port in top.ports}, [name])
+    return flat

@@ -1,18 +1,7 @@
 """Finds devices of the reference by what they connect, so benches probe the schematic and the extracted core alike."""
 
-import re
-
 from brovtmeas import MeasureError
-from brovtmeas.netlist import MOS, PREFIX, Netlist, instances
-
-# extraction names a net of a lower level after its path, x1/n or x1_n
-LOWER = re.compile(r"^(?:xptat|xout|xcore)[_/.]")
-
-
-def local(net):
-    while LOWER.match(net):
-        net = LOWER.sub("", net, count=1)
-    return net
+from brovtmeas.netlist import MOS, PREFIX, Netlist, instances, local
 
 
 def find(netlist, pattern):

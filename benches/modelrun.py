@@ -1,0 +1,119 @@
+import os
+from pathlib import Path
+
+import numpy as np
+
+from brovtmeas import read_table
+from brovtmeas.trim import MID_SCALE
+from model import reference
+from model.blocks import Blocks
+from model.fit import level_at, log_curve
+
+from .session import Session, deck, fixture, models, netlist_text, set_code
+
+COLD, HOT, MIDDLE = -20, 120, 27
+TEMPS = sorted(set(range(COLD, HOT + 1, 10)) | {MIDDLE})
+# vref held on the out legs' cascodes while the mirror ratio is swept; the cascodes make it a small matter
+MIRROR_VREF = 0.74
+GATES = np.round(np.arange(0.4, 1.1001, 0.005), 4)
+END_CODES = (0, 31)
+MIRROR_SWEEP = "dc ipg 0.5u 2u 0.1u"
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def sweep(name, body, commands, columns, temps=TEMPS, header=None):
+    """One block in one ngspice process, a sweep per temperature."""
+    session = Session("\n".join([f"* brovt model block, {name}", models(header), body, ".end", ""]), f"model_{name}")
+    tables = {}
+    for temp in temps:
+        path = folder() / f"model_{name}_{temp}.txt"
+        step = commands(temp) if callable(commands) else commands
+        vectors = "\n".join(f"let model_{column} = {expression}" for column, expression in columns.items())
+        session.send(f"option temp={temp}\n{step}\n{vectors}\nwrdata {path.name} {' '.join('model_' + column for column in columns)}")
+        tables[temp] = read_table(path, list(columns))
+    session.close()
+    return tables
+
+
+MIRROR_COLUMNS = {"iout": "i(vvref)", "ip1": "i(vmp1)", "ip2": "i(vmp2)", "isa": "i(vmsa)", "isd": "i(vmsd)"}
+
+
+def whole_reference(codes=(MID_SCALE,)):
+    """vref of the whole reference at each code, one operating point per temperature."""
+    body = fixture() + "\nvdd vdd 0 {vdd}\n"
+    session = Session(deck("brovt model, whole reference", body), "model_whole")
+    found = {}
+    for code in codes:
+        session.send(set_code(code))
+        found[code] = {temp: session.values(f"option temp={temp}\nop\nlet vref_now = v(vref)\nprint vref_now",
+                                            ["vref_now"])["vref_now"] for temp in TEMPS}
+    session.close()
+    return found
+
+
+class ModelRun:
+    """The block sweeps of one corner and the model fitted to them."""
+
+    def __init__(self):
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.blocks = blocks = Blocks(netlist_text(""))
+
+        # devices and blocks
+        self.n6 = sweep("n6", blocks.n6_deck(), "dc vg6 0.2 1.2 0.002", {"id": "-i(vg6)"})
+        self.n4 = sweep("n4", blocks.n4_deck(), f"dc vd4 0 0.2 0.0025 vg4 {GATES[0]} {GATES[-1]} 0.005",
+                        {"id4": "i(vd4c)-i(vd4)", "id4c": "-i(vd4c)"})
+        self.pnp = {}
+        for label, source, meter, emitter in (("small", "ie2", "vb2", "e2"), ("large", "ie3", "vb3", "e3")):
+            self.pnp[label] = sweep(f"pnp_{label}", blocks.pnp_deck(), f"dc {source} 0.1u 8u 0.02u",
+                                    {"veb": f"v({emitter})", "ib": f"i({meter})"})
+        self.mirror = sweep("mirror", blocks.mirror_deck(self.vdd, MID_SCALE, MIRROR_VREF), MIRROR_SWEEP, MIRROR_COLUMNS)
+        first = {temp: reference.solve(point) for temp, point in zip(TEMPS, self.build())}
+
+        # the sensing pair where the first solution puts it: nb at nf's gate, ea on q2's emitter
+        injector = sweep("nf", blocks.injector_deck(), lambda temp: f"alter vsnf dc = {first[temp].vbq:.6g}\ndc vgnf 0 1.2 0.002",
+                         {"id": "-i(vdnf)"})
+        self.nb = {temp: level_at(injector[temp]["x"], injector[temp]["id"], first[temp].current, "nf") for temp in TEMPS}
+        self.emitter = {}
+        self.ea = {}
+        for temp in TEMPS:
+            table = self.mirror[temp]
+            share = float(np.interp(first[temp].current, table["x"], (table["ip1"] - table["isa"]) / table["x"]))
+            self.emitter[temp] = share * first[temp].current
+            self.ea[temp] = first[temp].vbc + log_curve(self.pnp["small"][temp]["x"], self.pnp["small"][temp]["veb"], "q2")(self.emitter[temp])
+
+        def pair_step(temp):
+            return (f"alter ipg dc = {first[temp].current:.6g}\nalter vnb dc = {self.nb[temp]:.6g}\n"
+                    f"alter vea dc = {self.ea[temp]:.6g}\nalter vvref dc = {first[temp].vref:.6g}\n"
+                    "dc voffset -0.005 0.005 0.0005")
+
+        pair = sweep("pair", blocks.mirror_deck(self.vdd, MID_SCALE, MIRROR_VREF, pair=True), pair_step, {"inb": "i(vnb)"})
+        self.offsets = {temp: reference.crossing(pair[temp]["x"], pair[temp]["inb"], f"sa's balance at {temp} C") for temp in TEMPS}
+        self.points = dict(zip(TEMPS, self.build()))
+        self.solutions = {temp: reference.solve(point) for temp, point in self.points.items()}
+
+        # m at the end codes, for the other codes
+        middle = self.solutions[MIDDLE]
+        self.ends = {}
+        for code in END_CODES:
+            table = sweep(f"mirror_code_{code}", blocks.mirror_deck(self.vdd, code, MIRROR_VREF), MIRROR_SWEEP,
+                          MIRROR_COLUMNS, temps=[MIDDLE])[MIDDLE]
+            self.ends[code] = float(np.interp(middle.current, table["x"], table["iout"] / table["x"]))
+
+    def build(self, scale=1.0):
+        offsets = getattr(self, "offsets", None)
+        return reference.build(TEMPS, self.n6, self.n4, GATES, self.pnp, self.mirror, offsets, scale)
+
+    def code_scale(self, code):
+        """m at a code over m at mid-scale, the legs' units adding in a straight line between the end codes."""
+        low, high = END_CODES
+        step = (self.ends[high] - self.ends[low]) / (high - low)
+        return (self.ends[low] + step * (code - low)) / (self.ends[low] + step * (MID_SCALE - low))
+
+    def vref_at_code(self, code):
+        """The model's vref at each temperature at a code, refitted where that code puts the devices."""
+        if code == MID_SCALE:
+            return {temp: solution.vref for temp, solution in self.solutions.items()}
+        return {temp: reference.solve(point).vref for temp, point in zip(TEMPS, self.build(self.code_scale(code)))}
