@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brovtmeas import MeasureError, read_table
+from brovtmeas import MeasureError, box_tc_ppm, read_table
 from brovtmeas.trim import CODES, MID_SCALE
 from model import reference, spread
 from model.fit import level_at
@@ -79,7 +79,10 @@ for temp in TEMPS:
           f"v(bq) {solution.vbq * 1e3:.3f} mV  v(bc) {solution.vbc * 1e3:.3f} mV  dV_EB {solution.delta_veb * 1e3:.3f} mV  "
           f"V_os {point.pair_offset * 1e3:.3f} mV")
 print(f"agree_mv = {max(abs(solutions[temp].vref - whole[temp]) for temp in TEMPS) * 1e3:.6g}")
-print(f"vref_v = {solutions[MIDDLE].vref:.6g}")
+corner_temp = float(os.environ["SIGNOFF_TEMP"])
+if corner_temp not in solutions:
+    raise MeasureError(f"the corner's {corner_temp:g} C is not among the model's temperatures {TEMPS}")
+print(f"vref_v = {solutions[corner_temp].vref:.6g}")
 print(f"vth_v = {points[MIDDLE].vth:.6g}")
 print(f"vth_slope_mv_per_c = {(points[HOT].vth - points[COLD].vth) / (HOT - COLD) * 1e3:.6g}")
 
@@ -98,7 +101,10 @@ def drift(code):
 per_code = (drift(MID_SCALE + 1) - drift(MID_SCALE - 1)) / 2
 print(f"drift_mid_mv = {drift(MID_SCALE) * 1e3:.6g}")
 print(f"drift_per_code_mv = {per_code * 1e3:.6g}")
-print(f"code = {spread.code_from_drift(drift(MID_SCALE), per_code)}")
+code = spread.code_from_drift(drift(MID_SCALE), per_code)
+print(f"code = {code}")
+print(f"tc_ppm = {box_tc_ppm(TEMPS, [codes[MID_SCALE][temp] for temp in TEMPS]):.6g}")
+print(f"tc_trimmed_ppm = {box_tc_ppm(TEMPS, [codes[code][temp] for temp in TEMPS]):.6g}")
 
 # mismatch: block sigmas from fixed seeds, the model's sensitivities, the spread at the middle temperature
 middle = solutions[MIDDLE]
@@ -111,14 +117,20 @@ for name in spread.PARAMETERS:
     # ratios enter the model as relative errors, thresholds and offsets in volts
     sigmas[name] = float(np.std(values, ddof=1) / (abs(np.mean(values)) if name in spread.RELATIVE else 1))
 sensitivity = spread.sensitivities(points[MIDDLE], points[COLD], points[HOT])
-for name, (vref, change) in sensitivity.items():
-    print(f"* mismatch {name}: sigma {sigmas[name]:.4g}, {vref * sigmas[name] * 1e3:+.3f} mV on vref at {MIDDLE} C and "
-          f"{change * sigmas[name] * 1e3:+.3f} mV on the drift from {COLD} to {HOT} C per sigma")
+with open(folder() / "model_mismatch.csv", "w") as table:
+    table.write("parameter,sigma,vref_mv_per_sigma,drift_mv_per_sigma\n")
+    for name, (vref, change) in sensitivity.items():
+        table.write(f"{name},{sigmas[name]:.6g},{vref * sigmas[name] * 1e3:.6g},{change * sigmas[name] * 1e3:.6g}\n")
+        print(f"* mismatch {name}: sigma {sigmas[name]:.4g}, {vref * sigmas[name] * 1e3:+.3f} mV on vref at {MIDDLE} C and "
+              f"{change * sigmas[name] * 1e3:+.3f} mV on the drift from {COLD} to {HOT} C per sigma")
 print(f"sigma_mv = {spread.predicted_sigma({name: value[0] for name, value in sensitivity.items()}, sigmas) * 1e3:.6g}")
 print(f"drift_sigma_mv = {spread.predicted_sigma({name: value[1] for name, value in sensitivity.items()}, sigmas) * 1e3:.6g}")
 
 # noise at the corner's own temperature
 total, shares = noise_by_role()
 print(f"noise_uv = {total:.6g}")
+with open(folder() / "model_noise.csv", "w") as table:
+    table.write("role,share\n")
+    table.writelines(f"{role},{share:.6g}\n" for role, share in shares)
 for role, share in shares[:5]:
     print(f"* noise {role}: {share * 100:.1f} % of the output noise power at 10 kHz")

@@ -16,7 +16,8 @@ TEMPS = sorted(set(range(COLD, HOT + 1, 10)) | {MIDDLE})
 # vref held on the out legs' cascodes while the mirror ratio is swept; the cascodes make it a small matter
 MIRROR_VREF = 0.74
 GATES = np.round(np.arange(0.4, 1.1001, 0.005), 4)
-END_CODES = (0, 31)
+# codes 0 and 1, 2, 4 and 8 give each trim leg's own weight, and mid-scale gives the 16-unit leg's
+LEG_CODES = (0, 1, 2, 4, 8)
 MIRROR_SWEEP = "dc ipg 0.5u 2u 0.1u"
 
 
@@ -94,23 +95,25 @@ class ModelRun:
         self.points = dict(zip(TEMPS, self.build()))
         self.solutions = {temp: reference.solve(point) for temp, point in self.points.items()}
 
-        # m at the end codes, for the other codes
+        # m of each trim leg at the middle temperature, for the other codes
         middle = self.solutions[MIDDLE]
-        self.ends = {}
-        for code in END_CODES:
+        self.legs = {}
+        for code in LEG_CODES:
             table = sweep(f"mirror_code_{code}", blocks.mirror_deck(self.vdd, code, MIRROR_VREF), MIRROR_SWEEP,
                           MIRROR_COLUMNS, temps=[MIDDLE])[MIDDLE]
-            self.ends[code] = float(np.interp(middle.current, table["x"], table["iout"] / table["x"]))
+            self.legs[code] = float(np.interp(middle.current, table["x"], table["iout"] / table["x"]))
+        table = self.mirror[MIDDLE]
+        self.legs[MID_SCALE] = float(np.interp(middle.current, table["x"], table["iout"] / table["x"]))
 
     def build(self, scale=1.0):
         offsets = getattr(self, "offsets", None)
         return reference.build(TEMPS, self.n6, self.n4, GATES, self.pnp, self.mirror, offsets, scale)
 
     def code_scale(self, code):
-        """m at a code over m at mid-scale, the legs' units adding in a straight line between the end codes."""
-        low, high = END_CODES
-        step = (self.ends[high] - self.ends[low]) / (high - low)
-        return (self.ends[low] + step * (code - low)) / (self.ends[low] + step * (MID_SCALE - low))
+        """m at a code over m at mid-scale, each trim leg adding its own measured weight."""
+        base = self.legs[0]
+        weights = {1 << bit: self.legs[1 << bit] - base for bit in range(5)}
+        return (base + sum(weight for leg, weight in weights.items() if code & leg)) / self.legs[MID_SCALE]
 
     def vref_at_code(self, code):
         """The model's vref at each temperature at a code, refitted where that code puts the devices."""

@@ -2,10 +2,9 @@ import os
 from pathlib import Path
 
 from brovtmeas import cc_threshold, read_table
+from cells.generate import RES_W as UNIT_W, RES_L as UNIT_L
 
 from .session import Session, deck, fixture, models
-
-UNIT_W, UNIT_L = 5, 2
 VDS = 0.1
 
 pdk = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")

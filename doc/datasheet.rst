@@ -128,10 +128,11 @@ Electrical characteristics
 --------------------------
 
 Each figure is the worst at that corner over its temperatures and mismatch
-samples. The ext columns hold figures of the extracted core, from the
-clean-clone CI run of commit 2414ee9 (``signoff run signoff/brovt.toml``),
-which simulates the extracted core with the start-up and the outlets as
-schematics. n/a marks a row that is not held at that corner.
+samples. The ext columns hold figures of the extracted core from the CI run
+named in the table's source line, which simulates the extracted core with the
+start-up and the outlets as schematics. The model columns hold the model's
+prediction of the same figure where it makes one (see Model), and a dash
+where it does not. n/a marks a row that is not held at that corner.
 
 .. list-table::
    :header-rows: 1
@@ -157,199 +158,80 @@ schematics. n/a marks a row that is not held at that corner.
 A row held at other temperatures runs at the corner's process, supply and
 passives at each of them.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 34 10 8 11 11 10
-
-   * - Row
-     - Condition
-     - Limit
-     - Unit
-     - tt ext
-     - ss_cold ext
-     - ff_hot ext
-   * - tc_trimmed
-     - box TC of vref from -20 to 120 C after the two-temperature trim
-     - <= 100
-     - ppm/C
-     - 10.77
-     - 6.471
-     - 28.40
-   * - tc_trimmed_mismatch
-     - as tc_trimmed, 20 mismatch samples each trimmed on its own
-     - <= 100
-     - ppm/C
-     - 12.95
-     - 6.666
-     - 36.81
-   * - tc_trimmed_stretch (stretch)
-     - as tc_trimmed_mismatch
-     - <= 50
-     - ppm/C
-     - 12.95
-     - 6.666
-     - 36.81
-   * - psrr_100hz
-     - 100 Hz, 1 pF on vref, at -20, 27 and 120 C
-     - >= 34
-     - dB
-     - 60.70
-     - 60.76
-     - 55.48
-   * - psrr_100khz
-     - 100 kHz, 1 pF on vref, at -20, 27 and 120 C
-     - >= 20
-     - dB
-     - 25.07
-     - 24.57
-     - 25.48
-   * - line_regulation
-     - box change of vref over 1.62 to 1.98 V at 27 C, divided by 0.36 V
-     - <= 20
-     - mV/V
-     - 0.3578
-     - 0.3803
-     - 0.4050
-   * - supply_current
-     - 27 C, 1.8 V, both outlets loaded, outlet current excluded
-     - <= 22
-     - uA
-     - 8.655
-     - n/a
-     - n/a
-   * - startup_time
-     - vref within 1 % of its DC value after a 10 us ramp, -20 and 120 C,
-       4 mismatch samples, mid-scale
-     - <= 50
-     - us
-     - 31.93
-     - 40.59
-     - 27.96
-   * - startup_release
-     - current in vsi over the last 10 us of the 100 us start-up record,
-       same runs
-     - <= 10
-     - nA
-     - 0.01295
-     - 0.008733
-     - 0.02129
-   * - headroom
-     - least V_DS above V_dsat of every device meant to be saturated
-     - >= 50
-     - mV
-     - n/a
-     - 101.6
-     - n/a
-   * - process_tracking
-     - change of vref over the change of the constant-current threshold of
-       nfet_01v8 against tt at the corner's supply, 27 C, mid-scale
-     - 0.7 to 1.3
-     -
-     - n/a
-     - 0.8351
-     - 0.8561
-   * - loop_phase_margin
-     - least phase margin of the core's loops by Tian's method, at -20, 27
-       and 120 C
-     - >= 45
-     - deg
-     - 50.66
-     - 49.29
-     - 52.22
-   * - function_typical
-     - box TC from -20 to 120 C at mid-scale, untrimmed
-     - <= 150
-     - ppm/C
-     - 14.78
-     - n/a
-     - n/a
-   * - function_corners
-     - vref at mid-scale at the corner's temperature
-     - 0.5 to 1.1
-     - V
-     - 0.7340
-     - 0.7486
-     - 0.7239
-   * - noise_10khz (stretch)
-     - output noise density at 10 kHz from .noise, at the corner's
-       temperature
-     - <= 1
-     - uV/rtHz
-     - 0.7127
-     - 0.7060
-     - 0.7194
-
-The project holds brovt to the further rows below, in the same run.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 16 34 10 8 11 11 10
-
-   * - Row
-     - Condition
-     - Limit
-     - Unit
-     - tt ext
-     - ss_cold ext
-     - ff_hot ext
-   * - outlet_current
-     - each outlet into its load at -20, 27 and 120 C, least and greatest
-     - 3 to 7
-     - uA
-     - 4.126 to 6.156
-     - 3.913 to 5.850
-     - 4.323 to 6.539
-   * - startup_reaches_final
-     - error of vref at the end of the start-up record against its DC value
-     - <= 1
-     - %
-     - 5.194e-06
-     - 3.225e-05
-     - 6.102e-06
-   * - startup_end_codes
-     - start-up time at codes 0 and 31, -20 and 120 C
-     - <= 50
-     - us
-     - 36.99
-     - 44.47
-     - 33.90
-   * - headroom_corners
-     - as headroom, at -20 and 120 C
-     - >= 50
-     - mV
-     - n/a
-     - 67.07
-     - 56.23
-   * - trim_meter_shift
-     - shift of vref at 120 C caused by the 1 GOhm trim meter at the chosen
-       code
-     - <= 0.5
-     - mV
-     - 0.1032
-     - 0.1058
-     - 0.1059
-   * - output_path_peak
-     - largest peak return ratio of the loop breaks that never reach unity
-       gain, at -20, 27 and 120 C
-     - <= 0.8
-     -
-     - 0.7231
-     - 0.7196
-     - 0.7266
-   * - seeded_solutions
-     - largest distance of a seeded DC solution from the running vref, codes
-       0, 16 and 31, at -20, 27 and 120 C
-     - <= 1
-     - mV
-     - 0.00829
-     - 0.002718
-     - 0.00676
+.. include:: tables/characteristics.rst
 
 Model
 -----
 
-The model's agreement with the transistors (model_agreement) and its
-predictions are added with the model.
+The model in model/ rebuilds vref(T) from the derivation on the
+long-channel forms of the PDK's BSIM4 cards, with Abulk and the 2 V_T term.
+N6 is saturated at m I and N4 is in deep triode at V_DS = v(bq), and both
+have vref on their gates:
+
+::
+
+    m I       = K6 g6 (g6 + 2 V_T)                                 g6 = vref - V_TH
+    I + I_B3  = beta4 g4 v(bq) (1 - Abulk v(bq) / (2 (g4 + 2 V_T)))   g4 = vref - V_TH
+    v(bq)     = dV_EB(k_E I) - V_os + I_B2 / G4c
+
+where K6 = beta6 / (2 Abulk), I_B2 and I_B3 are the base currents of Q2
+and Q3, and V_os is the sensing pair's offset (ea above ed at balance). With
+one unit device in N4 and N6 the overdrive has the closed form
+(g + 2 V_T) = Abulk k v(bq) (1 + sqrt(1 - 1/k)), with
+k = m (K4/K6) I / (I + I_B3), which is the first-order equation of Function
+with Abulk, the 2 V_T term and the base current put back.
+
+The model bench takes every constant from block simulations at the same
+corner and temperature, with blocks cut out of the netlist by connectivity,
+so that on the extracted core the blocks hold the extracted devices. N6 and
+N4 are each three units of the netlist's unit device and Q3 is eight Q2
+units, the counts of the derivation. The threshold and K6 are fitted to
+N6's sweep at m I, and beta4 and Abulk to N4's sweep at v(bq), again at
+every temperature and code where the model's own solution puts them. The
+mirror ratio m and the emitter current k_E I come from the core without NF
+and N6, with pg's current forced, and each trim leg's weight from the same
+block at codes 0, 1, 2, 4 and 8. V_os comes from the pair, its sinks and
+their bias with nb held at NF's gate voltage and ea at Q2's emitter.
+
+.. include:: tables/model.rst
+
+The largest error of the model against the whole reference from -20 to
+120 C at mid-scale is the row model_agreement. At every code the model
+agrees within the figures below (``make codes``, outside CI), and the
+largest errors sit at the lowest codes, where N6 carries 16% less current
+than at mid-scale.
+
+.. include:: tables/codes.rst
+
+Mismatch
+~~~~~~~~
+
+The model's sensitivities, times the sigma of each block parameter from 30
+mismatch runs of the blocks with fixed seeds at 27 C, give the spread of
+untrimmed vref at 27 C and of its drift from -20 to 120 C. Each entry is
+the change of vref at 27 C and of the drift for one sigma of that parameter.
+The thresholds and the pair's offset are in volts, the ratios relative.
+
+.. include:: tables/mismatch.rst
+
+The sensing pair dominates the untrimmed spread, because its offset comes
+off V_T ln 8 and the output gain of about five multiplies it, but it hardly
+moves the drift, which trim removes. The predicted sigma stands beside the
+sigma of untrimmed vref at 27 C over the trim bench's 20 samples of the same
+run in the table of the trim section.
+
+Noise
+~~~~~
+
+The model bench repeats the noise bench's .noise analysis at the corner's
+own temperature and groups the devices' contributions by what they connect.
+The shares are of the output noise power at 10 kHz.
+
+.. include:: tables/noise.rst
+
+The sinks of the sensing pair and their bias make about half of the output
+noise, more than the pair itself or the PNP branches.
+
 
 Outlet current
 --------------
@@ -534,8 +416,25 @@ neighbour check kept 18 (-0.542 mV against 0.707 mV at 19).
 Trim code from the model
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-In this procedure one code is measured at both temperatures, and the model
-supplies the slope per code.
+A faster flow reads one code at both temperatures and takes the slope per
+code from the model.
+
+1. Read vref at mid-scale (code 16) at -20 C and at 120 C through the same
+   meter, and take D(16) = vref(120 C) - vref(-20 C).
+2. The code is the integer nearest to 16 - D(16) / s, held within 0 to 31,
+   where s is the model's drift per code at mid-scale for the part's corner
+   (the model bench's drift_per_code_mv, about 1.1 mV at every corner).
+3. Check the neighbours and the start-up as in steps 3 and 4 above.
+
+Because the drift at mid-scale comes from the part itself, only the slope
+per code depends on the model, and an error of a few percent in s moves the
+code by less than one step over the trim bench's spread. The table below
+sets the code from the formula against the code that the trim bench chose
+for each of its 20 samples, and the model's predicted sigma of untrimmed
+vref at 27 C against the sigma of those samples (the same samples, with the
+meter removed, at code 16).
+
+.. include:: tables/samples.rst
 
 Simulation
 ----------

@@ -37,9 +37,13 @@ case now.
        because it omits Abulk, the 2 V_T term and velocity saturation. It also
        assumes the drawn mirror ratio, which is 2 to 3 % off the built one.
      - serious
-     - The model is to use BSIM4 long-channel forms and take its constants from
-       single-device benches at each corner. It is not built yet.
-     - open item model (model_agreement)
+     - The model uses the long-channel forms with Abulk and the 2 V_T term,
+       fitted again at its own operating point at every temperature and code,
+       and takes the mirror ratio from a block of the built mirror (2.023 at
+       mid-scale on the extracted core at tt, against the drawn 2.02). It also
+       takes the sensing pair's offset from a block, which the review did not
+       foresee and without which the model read vref 4.9 mV high at -20 C.
+     - model_agreement
    * - R3
      - At 27 C the ss and ff corners move the nfet_01v8 threshold by only
        15 mV, which leaves 4.5 mV of tracking window. A tt reference at 1.8 V

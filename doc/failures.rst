@@ -209,3 +209,32 @@ place of 5. SD's V_SG falls and the margin there is 56.5 mV, while SD's
 upper half keeps 55.8 mV at ff, 1.62 V and 120 C, the case that a lower
 pair current squeezes. Five units into one diode at four units a sink
 would have given 67.6 mV and 48.9 mV (schematic).
+
+Model that left out the sensing pair's offset
+---------------------------------------------
+
+The first cut of the model took V(bq) - V(bc) as the PNPs' dV_EB alone.
+On the extracted core at tt it read vref 4.9 mV high at -20 C and 0.8 mV
+high at 120 C, just inside model_agreement. An operating point of the
+whole reference showed ea standing 0.87 mV above ed at -20 C and 0.27 mV
+at 120 C, because SA's drain (nb) and SD's drain (sg) sit 0.13 V apart
+and the two sinks' currents differ with it. The offset comes off dV_EB
+and the output gain of about five multiplies it. The model now takes the
+offset from a block of the pair, its sinks and their bias, with nb held at
+NF's gate voltage and ea at Q2's emitter, and the error fell to 0.72 mV.
+
+Model fitted at mid-scale only
+------------------------------
+
+The first model of the other codes scaled m and kept the device fits of
+mid-scale. At code 0 it read vref 11 mV high at -20 C, because N6's
+current is 16% lower there and the threshold and saturation constant
+were fitted at mid-scale's current. The model now refits every code where
+that code puts N6 and N4, and code 0 agrees within 2.4 mV.
+
+Pair balance outside the swept offsets
+--------------------------------------
+
+At ff_hot and 120 C the pair balanced with ea 1.2 mV below ed, outside
+the first sweep of -1 to 3 mV, and the model bench failed there. The
+sweep now runs from -5 to 5 mV.

@@ -13,6 +13,7 @@ from model.fit import level_at, log_curve, ratio_at, row_at, saturation_fit, tri
 from model.reference import crossing, grid
 from model.spread import code_from_drift, predicted_sigma, sensitivities
 from tools.codes_table import gather, summary
+from tools.datasheet_tables import model_runs, table
 from tools.model_report import collect, compare
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -253,3 +254,11 @@ def test_codes_table_fails_on_garbled_rows(tmp_path):
         summary(gather(tmp_path)[1] | {("tt", 0, -20, "extracted"): 0.68})
     with pytest.raises(MeasureError):
         gather(tmp_path / "nothing")
+
+
+def test_datasheet_table_rows_and_a_missing_run(tmp_path):
+    lines = table(["Row", "tt"], [["agree", "0.7"], ["vref", "0.734"]], [50, 50])
+    assert lines[:4] == [".. list-table::", "   :header-rows: 1", "   :widths: 50 50", ""]
+    assert lines[4:10] == ["   * - Row", "     - tt", "   * - agree", "     - 0.7", "   * - vref", "     - 0.734"]
+    with pytest.raises(MeasureError):
+        model_runs(tmp_path)

@@ -1,11 +1,17 @@
-"""Types out the results table of the README from two signoff runs' spec/values.csv, schematic and extracted."""
+"""Types out the results table of the README from two signoff runs' spec/values.csv, schematic and extracted,
+and the model's own figures from the model bench's runs: results_table.py SCHEMATIC EXTRACTED CONFIG MODEL_RUNS."""
 
 import csv
 import sys
 import tomllib
 from pathlib import Path
 
+from brovtmeas import read_values
+
 CORNERS = ("tt", "ss_cold", "ff_hot")
+# the model bench's figure for each row that the model predicts
+MODEL = {"function_typical": "tc_ppm", "function_corners": "vref_v", "tc_trimmed": "tc_trimmed_ppm",
+         "noise_10khz": "noise_uv", "model_agreement": "agree_mv"}
 
 
 def limits(row):
@@ -42,16 +48,35 @@ def cell(row, found, corner):
     return "not built"
 
 
+def model_figures(folder):
+    found = {}
+    for corner in CORNERS:
+        log = Path(folder) / corner / "command.log"
+        if not log.is_file():
+            raise SystemExit(f"{log} is missing")
+        found[corner] = read_values(log.read_text(), required=sorted(set(MODEL.values())))
+    return found
+
+
+def model_cell(row, model, corner):
+    if corner not in row.get("corners", CORNERS):
+        return "n/a"
+    name = MODEL.get(row["name"])
+    return f"{model[corner][name]:.4g}" if name else "-"
+
+
 def main():
     schematic, extracted, config = read(sys.argv[1]), read(sys.argv[2]), Path(sys.argv[3])
+    model = model_figures(sys.argv[4])
     rows = []
     for path in (config.parent / "brovt.limits.toml", config):
         rows += tomllib.loads(path.read_text()).get("spec", [])
-    heads = [f"{corner} {kind}" for corner in CORNERS for kind in ("sch", "ext")]
+    heads = [f"{corner} {kind}" for corner in CORNERS for kind in ("mod", "sch", "ext")]
     print("| Row | Limit | Unit | " + " | ".join(heads) + " |")
     print("|---|---|---|" + "---|" * len(heads))
     for row in rows:
-        cells = [cell(row, found, corner) for corner in CORNERS for found in (schematic, extracted)]
+        cells = [part for corner in CORNERS for part in
+                 [model_cell(row, model, corner)] + [cell(row, found, corner) for found in (schematic, extracted)]]
         name = row["name"] + " (stretch)" * row.get("stretch", False)
         print(f"| {name} | {limits(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 

@@ -2,7 +2,7 @@
 
 brovt is a resistorless, amplifier-free voltage reference for the bias and monitor block of an optical-link transceiver, built on the SKY130 open PDK. Its output vref sits near the zero-kelvin extrapolated threshold of nfet_01v8, so it also serves as an on-chip process monitor. Two pnp_05v5 devices at a 1:8 emitter ratio place V_T ln 8 across an nfet_01v8 in deep triode (N4), which sets a PTAT current. A multiple m of that current feeds the diode-connected nfet_01v8 N6, whose gate voltage is vref: the threshold plus a PTAT overdrive that cancels the threshold's negative slope. Five static pins trim m, and two sinks of about 5 uA carry copies of the core current to the laser driver and the receiver.
 
-Every block is transistors from the PDK. The core (ptat_core and out_pair) is drawn, and every row of the specification is simulated on its extraction, with the start-up and the outlets as schematics. What is not built yet (the model, the datasheet and the trim procedure) stands in signoff/pending.
+Every block is transistors from the PDK. The core (ptat_core and out_pair) is drawn, and every row of the specification is simulated on its extraction, with the start-up and the outlets as schematics. A Python model (model/) rebuilds vref(T) from the derivation with constants from block simulations of the same netlist, and doc/datasheet.rst is the reference manual, with the two-temperature trim procedure. brovt has no logic, since the trim code arrives on five static pins, so it has no RTL, flow or logic fault, and signoff prints logic as not applicable.
 
 ```
             vdd ───────┬──────────────┬──────────────┬───────────────┐
@@ -75,7 +75,7 @@ The drawn core puts two pg units in each finger, and a finger's width moves the 
 
 ## Testbenches
 
-Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd or vss, ties vsi to vss through a 0 V source that meters it, and sinks each outlet into a diode-connected pfet_01v8 fed from its own source. The code is a parameter of the fixture (16 unless a row sets it). The command benches (trim, headroom, tracking, loops, seeds) hold the trim pins on sources equal to vdd or vss, so that one ngspice process can step the code, and they read the netlist that signoff hands them, so they run on the extracted core as on the schematic. A bench fails when an operating point needs more than dynamic gmin stepping.
+Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd or vss, ties vsi to vss through a 0 V source that meters it, and sinks each outlet into a diode-connected pfet_01v8 fed from its own source. The code is a parameter of the fixture (16 unless a row sets it). The command benches (trim, headroom, tracking, loops, seeds, model) hold the trim pins on sources equal to vdd or vss, so that one ngspice process can step the code, and they read the netlist that signoff hands them, so they run on the extracted core as on the schematic. A bench fails when an operating point needs more than dynamic gmin stepping.
 
 | Bench | Kind | Rows |
 |---|---|---|
@@ -90,9 +90,27 @@ Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd o
 | outlets | deck, operating point | outlet_current |
 | loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz | loop_phase_margin, output_path_peak |
 | noise | deck, .noise at vref with the sparse solver, density at 100 Hz, 1 kHz, 10 kHz and 100 kHz | noise_10khz |
+| model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; mismatch runs of the blocks, the model at every code, and the noise at 10 kHz by group of devices | model_agreement |
 | seeds | a supply ramp for the running vref, then operating points seeded from the high state, vref at 0 and 1.2 V and nb at vss and vdd, at codes 0, 16 and 31 | seeded_solutions |
 
 The start-up settling time is measured against the running vref from a DC solution at the same corner, temperature and sample. That value must lie within 0.5 to 1.1 V, and a record that never reaches it fails the bench. The loops bench finds NF, P1, P2, N4 and N4c by connectivity, so it also runs on an extracted core, and breaks the core at NF's source, at the gates of P1 and P2, at the gates of N4 and N4c, and at NF's gate. Its margin is the least over the breaks whose return ratio reaches unity gain, and the other breaks report their peak return ratio instead. The measurements that the project writes (box TC, settling, trim choice, headroom margin, constant-current threshold, loop margins, seeded distance, the loop breaks and device roles in a netlist and the readers of ngspice output) are in the package brovtmeas, with tests in tests/.
+
+## Model
+
+model/ rebuilds vref(T) from the derivation on the long-channel forms of the kit's BSIM4 cards, with Abulk and the 2 V_T term. N6 is saturated at m I, K6 g6 (g6 + 2 V_T) = m I, and N4 is in deep triode at V_DS = v(bq), beta4 g4 v(bq) (1 - Abulk v(bq) / (2 (g4 + 2 V_T))) = I + I_B3, with v(bq) = dV_EB - V_os + I_B2 / G4c. For one unit device the overdrive has the closed form (g + 2 V_T) = Abulk k v(bq) (1 + sqrt(1 - 1/k)), with k = m K4/K6 I / (I + I_B3). The model solves these at every temperature and code, and fits its device constants again where its own solution puts the devices.
+
+The model bench (benches/model.py, cell startup, core, outlets) cuts its blocks out of the netlist that signoff hands it, by connectivity, so on the extracted core it simulates the extracted devices:
+
+| Block | Sweep | Model parameter |
+|---|---|---|
+| N6, three units of the N6 device in series | gate and drain together | V_TH and its slope, K6 at m I |
+| N4 and N4c, three units each | V_DS against gate voltage | beta4 and Abulk at v(bq), G4c |
+| Q2 and eight Q3 units | emitter current, base and collector at ground | dV_EB(I_E), the current gain of each |
+| the core less NF and N6, pg's current forced and vref held | pg current, at codes 16, 0 and 31 | m, and the emitter current k_E I |
+| NF, source at v(bq) | gate voltage | nb |
+| the pair, its sinks and their bias, nb at NF's gate and ea at Q2's emitter | ea less ed | V_os |
+
+The series counts (three units) and the emitter ratio (eight) are the derivation's, not read from the netlist, so a slip in the typed-out chain moves the transistors away from the model. The bench compares the model with operating points of the whole reference at mid-scale from -20 to 120 C (agree_mv, the row model_agreement), prints the code of least drift and the drift per code, the mismatch sensitivities with the sigma of each block parameter from 30 fixed-seed mismatch runs of the blocks at 27 C, the untrimmed spread they predict, and the output noise at 10 kHz with the share of each group of devices. `make codes` runs the model and the whole reference at all 32 codes (tools/codes.toml, outside CI) and writes build/model/codes.csv. After `signoff run`, tools/model_report.py prints the predicted spread beside the spread of the trim bench's 20 samples, and the code that the model's formula takes from each sample's drift at mid-scale beside the code that the trim bench chose.
 
 ## Layout
 
@@ -140,17 +158,30 @@ The project needs the `signoff` command of this machine, which judges every row 
 |---|---|
 | `make sim` | runs every bench but tracking (which compares ss and ff with tt) at tt without mismatch, and prints the typical table |
 | `make layout` | draws the core into build/layout/core.gds |
-| `make test` | draws the core, runs the unit tests and `signoff run` on every configuration in signoff/, and prints each bench's run time, the trim codes chosen per corner and the open items |
+| `make test` | draws the core, runs the unit tests and `signoff run` on every configuration in signoff/, and prints each bench's run time, the trim codes chosen per corner, the model's spread and codes against the trim bench's samples, and the open items |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
+| `make codes` | runs the model and the whole reference at all 32 codes at the three corners, outside CI, into build/model (recorded in the datasheet) |
+| `make plots` | draws the datasheet's plots into doc/ from a signoff run (RUN_DIR) and build/model/codes.csv, outside CI |
 | `.ci/run` | installs what the project uses and calls `make test` |
 
-`signoff sim signoff/brovt.toml BENCH --corner tt` runs one bench while designing. The planted fault tests/faults/outlet_one_diode_unit.patch types the outlets' reference diode out with one unit and must fail outlet_current, and tests/faults/centre_pnp_swapped.patch swaps the centre PNP's base and emitter straps in the layout and must fail lvs.
+`signoff sim signoff/brovt.toml BENCH --corner tt` runs one bench while designing. The planted faults are patches that signoff applies to a copy:
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| tests/faults/outlet_one_diode_unit.patch | the outlets' reference diode typed out with one unit | outlet_current |
+| tests/faults/n4_one_unit_short.patch | N4 typed out with two units in series, so K4/K6 is 1.5 | model_agreement |
+| tests/faults/centre_pnp_swapped.patch | the centre PNP's base and emitter straps swapped in the layout | lvs |
+
+brovt has no logic, so there is no logic fault, and signoff reports its logic checks as not applicable.
 
 ## Documents
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | the review of the plan, the second review and what each case is covered by |
+| doc/datasheet.rst | the reference manual: function, pins, characteristics, model, outlets, start-up, trim procedure, simulation and plots |
 | doc/failures.rst | design failures met in simulation, with cause and fix |
 | doc/crossings.rst | the runs at the crossings of the specification's ranges |
 | doc/core_layout.png | the drawn core, drawn from the GDS by tools/layout_png.py (`make doc/core_layout.png`) |
+
+Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
