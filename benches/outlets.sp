@@ -12,14 +12,16 @@ let isink_ua = -i(vload2) * 1e6
 print isink_ua
 
 * compliance, each load's supply swept with the other at vdd
-let top = @vload1[dc]
+* the pin sits a load V_SG (up to about 1.25 V) below its supply, so the
+* supply runs from 0.3 V to 1.5 V past vdd to take the pin from below 0.3 V to vdd
+let top = @vload1[dc] + 1.5
 dc vload1 0.3 $&top 0.02
 let isink1_ua = -i(vload1) * 1e6
-wrdata outlet1_pin.txt v(isink1) isink1_ua
-let top = @vload2[dc]
+wrdata outlet1_pin.txt v(isink1) isink1_ua v(vdd)
+let top = @vload2[dc] + 1.5
 dc vload2 0.3 $&top 0.02
 let isink2_ua = -i(vload2) * 1e6
-wrdata outlet2_pin.txt v(isink2) isink2_ua
+wrdata outlet2_pin.txt v(isink2) isink2_ua v(vdd)
 
 dc temp -20 120 5
 let isink1_ua = -i(vload1) * 1e6
