@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from brovtmeas import MeasureError
+from brovtmeas import MeasureError, read_table
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from plots import code_curves, read_codes, run_kind, run_name, tempco_data  # noqa: E402
+from plots import code_curves, pin_span, read_codes, run_kind, run_name, tempco_data  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 HEADER = "corner,code,temp_c,vref_v,source\n"
@@ -18,6 +18,16 @@ def write(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def pin_sweep(path, top=3.3, vdd=lambda load: 1.8, vpin=lambda load: max(load - 1.25, 0.0)):
+    loads = np.arange(0.3, top + 0.05, 0.1)
+    rows = [(load, vpin(load), 4.0 + 0.5 * vpin(load), vdd(load)) for load in loads]
+    text = "".join(
+        f"{load:.4e} {pin:.4e} {load:.4e} {current:.4e} {load:.4e} {supply:.4e}\n"
+        for load, pin, current, supply in rows
+    )
+    return read_table(write(path, text), ["vpin", "isink", "vdd"])
 
 
 def tempco_run(spec, corner, core="* core, extracted by Magic\n"):
@@ -145,3 +155,26 @@ def test_tempco_data_rejects_missing_corner_garbled_sweep_and_mixed_runs(tmp_pat
     write(tmp_path / "tempco" / "ff_hot" / "tempco.txt", SWEEP + "  1.25e+02  7.3e-01  9\n")
     with pytest.raises(MeasureError):
         tempco_data(tmp_path)
+
+
+def test_pin_span_from_low_end_to_vdd(tmp_path):
+    span = pin_span(pin_sweep(tmp_path / "pin.txt"))
+
+    assert span["vdd"] == 1.8
+    assert len(span["vpin"]) == 17
+    np.testing.assert_allclose(span["vpin"][[0, 1, -2, -1]], [0.3, 0.35, 1.75, 1.8], atol=1e-9)
+    np.testing.assert_allclose(span["isink"][[0, 1, -1]], [4.15, 4.175, 4.9], atol=1e-9)
+
+
+@pytest.mark.parametrize(
+    "sweep, message",
+    [
+        ({"top": 2.9}, "short"),
+        ({"vpin": lambda load: load + 0.1}, "starts at"),
+        ({"vdd": lambda load: 1.8 if load < 2 else 1.62}, "vdd moves"),
+        ({"vpin": lambda load: 0.5 if abs(load - 2.0) < 0.01 else max(load - 1.25, 0.0)}, "steadily"),
+    ],
+)
+def test_pin_span_rejects_short_or_garbled_sweep(tmp_path, sweep, message):
+    with pytest.raises(MeasureError, match=message):
+        pin_span(pin_sweep(tmp_path / "pin.txt", **sweep))

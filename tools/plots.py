@@ -22,6 +22,7 @@ RUN_NAME = re.compile(
 )
 EXTRACTED = re.compile(r"^\* core, extracted by ", re.M)
 SCHEMATIC = re.compile(r"^\.subckt ptat_core ", re.M | re.I)
+PIN_LOW = 0.3
 WIDTH, HEIGHT, DPI = 6.4, 4.2, 100
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
@@ -142,6 +143,33 @@ def code_curves(rows, corner="tt", temps=CODE_TEMPS):
     return curves, sources.pop()
 
 
+def pin_span(table, low=PIN_LOW):
+    vpin, isink, supply = table["vpin"], table["isink"], table["vdd"]
+    if np.any(supply != supply[0]):
+        raise MeasureError(f"vdd moves within the pin sweep ({supply.min():g} to {supply.max():g} V)")
+    high = supply[0]
+    if high <= low:
+        raise MeasureError(f"vdd of {high:g} V is not above {low:g} V")
+
+    below = np.nonzero(vpin <= low)[0]
+    above = np.nonzero(vpin >= high)[0]
+    if not below.size:
+        raise MeasureError(f"pin voltage starts at {vpin.min():.3f} V, above {low:g} V")
+    if not above.size:
+        raise MeasureError(f"pin voltage stops short at {vpin.max():.3f} V, below vdd ({high:g} V)")
+    start = below[below < above[0]]
+    if not start.size:
+        raise MeasureError(f"pin voltage reaches vdd ({high:g} V) before it falls to {low:g} V")
+
+    # the points that bracket the span, with its two ends interpolated
+    span = slice(start[-1], above[0] + 1)
+    if np.any(np.diff(vpin[span]) <= 0):
+        raise MeasureError(f"pin voltage does not rise steadily from {low:g} V to vdd")
+    inside = (vpin[span] > low) & (vpin[span] < high)
+    volts = np.concatenate(([low], vpin[span][inside], [high]))
+    return {"vpin": volts, "isink": np.interp(volts, vpin[span], isink[span]), "vdd": high}
+
+
 # plot data, read in full before anything is drawn
 
 def tempco_data(spec):
@@ -195,9 +223,14 @@ def outlets_data(spec):
     for corner, path in paths.items():
         curves[corner] = {
             "temp": read_table(path / "outlets_temp.txt", ["isink1", "isink2"]),
-            "pin1": read_table(path / "outlet1_pin.txt", ["vpin", "isink"]),
-            "pin2": read_table(path / "outlet2_pin.txt", ["vpin", "isink"]),
         }
+        for outlet in (1, 2):
+            name = path / f"outlet{outlet}_pin.txt"
+            table = read_table(name, ["vpin", "isink", "vdd"])
+            try:
+                curves[corner][f"pin{outlet}"] = pin_span(table)
+            except MeasureError as error:
+                raise MeasureError(f"{name}: {error}") from None
     return curves, one_kind(paths.values())
 
 
@@ -302,7 +335,7 @@ def draw_outlets(data, footer, path):
         right.plot(tables["pin1"]["vpin"], tables["pin1"]["isink"], color=colour)
         right.plot(tables["pin2"]["vpin"], tables["pin2"]["isink"], "--", color=colour)
     left.set(xlabel="temperature (C)", ylabel="outlet current (uA)", title="load supply at vdd")
-    right.set(xlabel="outlet pin voltage (V)", title="27 C, load supply swept from 0.3 V to vdd")
+    right.set(xlabel="outlet pin voltage (V)", title=f"27 C, pin from {PIN_LOW:g} V to vdd")
     left.legend(fontsize=6)
     finish(figure_, footer, path)
 
