@@ -12,7 +12,8 @@ DIFFUSION = 0.29
 UNIT_W, UNIT_L = 1.0, 10.0
 CASCODE_L = 1.0
 CASCODE_K = 4
-# the drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold
+# the drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold,
+# so every pg leg is typed out in the same fingers
 FINGER_UNITS = 2
 # resistor and output unit, shared by N4, N4c and N6
 RES_W, RES_L = 5.0, 3.0
@@ -42,12 +43,12 @@ def mos(name, drain, gate, source, body, model, width, length, note=""):
     return line + (f" ; {note}" if note else "")
 
 
-def units(prefix, count, drain, gate="pg", source="vdd", note="", per_finger=1):
-    lines = []
-    for index in range(1, count // per_finger + 1):
-        lines.append(mos(f"{prefix}{index}", drain, gate, source, "vdd", "pfet_01v8_lvt", UNIT_W * per_finger, UNIT_L,
-                         note if index == 1 else ""))
-    return lines
+def units(prefix, count, drain, gate="pg", source="vdd", note="", per_finger=FINGER_UNITS):
+    """count pg units in fingers of per_finger units, as drawn, and an odd unit in a finger of its own."""
+    full, odd = divmod(count, per_finger)
+    widths = [UNIT_W * per_finger] * full + [UNIT_W * odd] * bool(odd)
+    return [mos(f"{prefix}{index}", drain, gate, source, "vdd", "pfet_01v8_lvt", width, UNIT_L, note if index == 1 else "")
+            for index, width in enumerate(widths, 1)]
 
 
 def cascode(name, source, drain, count, note=""):
@@ -147,8 +148,7 @@ def outlets():
     lines = [".subckt outlets vdd vss pg isink1 isink2", ""]
     lines += cascode_bias("s") + [""]
     lines += ["* reference leg",
-              *units("po", OUTLET_UNITS, "ox", per_finger=FINGER_UNITS,
-                     note="50 units copy i, in fingers of two as the drawn core's mirror has them"),
+              *units("po", OUTLET_UNITS, "ox", note="50 units copy i, in fingers of two as the drawn core's mirror has them"),
               cascode("poc", "ox", "od", OUTLET_UNITS),
               *(mos(f"nod{index}", "od", "od", "vss", "vss", "nfet_01v8", 2, 4, "two diode units" if index == 1 else "")
                 for index in range(1, 3)), ""]

@@ -238,3 +238,22 @@ Pair balance outside the swept offsets
 At ff_hot and 120 C the pair balanced with ea 1.2 mV below ed, outside
 the first sweep of -1 to 3 mV, and the model bench failed there. The
 sweep now runs from -5 to 5 mV.
+
+Schematic mirror units narrower than the drawn fingers
+------------------------------------------------------
+
+The schematic run of every bench on commit 6b61c56 gave 4.08 uA in each
+outlet at tt and 27 C, where the extracted core gave 4.94 uA, although
+vref differed by only 0.6 mV. The drawn core puts two pg units in each
+2 um finger, and the outlets were already typed out that way, but the
+schematic's PF and the other pg legs were 1 um units. pfet_01v8_lvt's
+threshold depends on the finger's width: pg sat 0.509 V below vdd on the
+schematic and 0.523 V in extraction, where PF has 2 um fingers, so the
+schematic's outlets, on 2 um fingers with the higher threshold, copied
+17% less than 4.5 times the core current. The
+generator now types every pg leg in 2 um fingers with an odd unit in a
+finger of its own, as drawn, and the layout counts a leg's units from
+its fingers' widths. The drawn core is unchanged (the two GDS files
+compare equal in KLayout), and on the schematic the outlet current at tt
+and 27 C is now 4.938 uA (``signoff sim signoff/brovt.toml outlets
+--corner tt --schematic``).

@@ -577,8 +577,16 @@ class Roles:
 def roles(devices):
     lvt_p = "pfet_01v8_lvt"
     on_pg = [d for d in devices if d.kind == lvt_p and d.gate == "pg" and d.source == "vdd" and d.body == "vdd"]
-    unit = Counter((d.w, d.l) for d in on_pg).most_common(1)[0][0]
-    legs = [d for d in on_pg if (d.w, d.l) == unit]
+    # the schematic types the legs in fingers of whole units, as drawn; the narrowest finger is the unit
+    length = Counter(d.l for d in on_pg).most_common(1)[0][0]
+    legs = [d for d in on_pg if d.l == length]
+    unit = (min(d.w for d in legs), length)
+    leg_counts = Counter()
+    for d in legs:
+        count = round(d.w / unit[0])
+        if abs(count * unit[0] - d.w) > 1e-9:
+            raise SystemExit(f"{d.name}: a pg finger of {d.w:g} um is not a whole number of {unit[0]:g} um units")
+        leg_counts[d.drain] += count
     drains = {d.drain for d in legs}
     pfets = [d for d in devices if "pfet" in d.kind and d not in legs]
     nfets = [d for d in devices if "nfet" in d.kind]
@@ -610,7 +618,6 @@ def roles(devices):
     logic = [d for d in rest if d.name not in stacked]
     pnps = [d for d in devices if "pnp" in d.kind]
     capacitors = [d for d in devices if "cap_mim" in d.kind]
-    leg_counts = Counter(d.drain for d in legs)
     return Roles(leg_counts, unit, cascodes, switches, dict(wells), chains, injector, sinks, logic, pnps, capacitors)
 
 

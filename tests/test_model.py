@@ -151,11 +151,16 @@ def test_no_running_state_fails():
         equations.solve(flat_point(mirror=0.5))
 
 
+def units(devices):
+    return sum(float(dict(token.split("=") for token in device.tokens if "=" in token)["w"]) for device in devices)
+
+
 def test_blocks_of_the_schematic():
     blocks = Blocks(schematic())
     assert len(blocks.n4) == len(blocks.n4c) == len(blocks.n6) == 3
-    assert len(blocks.pf) == 50
-    assert len(blocks.legs["p1"]) == len(blocks.legs["p2"]) == 75
+    # pg units come in fingers of two, and an odd count ends in a finger of one
+    assert units(blocks.pf) == 50 and len(blocks.pf) == 25
+    assert units(blocks.legs["p1"]) == units(blocks.legs["p2"]) == 75 and len(blocks.legs["p1"]) == 38
     assert len(blocks.injector) == 1
     assert blocks.emitters == {"small": 1, "large": 8}
     assert blocks.nets["sg"] == "sg"
