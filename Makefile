@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops
 
-.PHONY: all sim crossings codes plots test unit netlists layout signoff clean
+.PHONY: all sim crossings codes plots tables test unit netlists layout signoff clean
 
 all: test
 
@@ -50,7 +50,8 @@ signoff: $(VENV)/.done netlists layout
 	@echo "== the model's spread and trim codes against the trim bench's samples"
 	@$(PYTHON) -m tools.model_report build/signoff/brovt
 	@echo "== open items (signoff/pending)"
-	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "none"
 
 test: unit signoff
 
@@ -68,6 +69,7 @@ codes: $(VENV)/.done netlists layout
 RUN_DIR := build/signoff/brovt
 CODES := build/model/codes.csv
 COMMIT = $(shell git rev-parse --short HEAD)
+CODES_COMMIT = $(COMMIT)
 PLOTS :=
 
 $(VENV)/.plots: $(VENV)/.done
@@ -75,7 +77,14 @@ $(VENV)/.plots: $(VENV)/.done
 	touch $@
 
 plots: $(VENV)/.plots
-	$(PYTHON) -m tools.plots $(RUN_DIR) --commit $(COMMIT) --codes $(CODES) $(addprefix --only ,$(PLOTS))
+	$(PYTHON) -m tools.plots $(RUN_DIR) --commit $(COMMIT) --codes $(CODES) --codes-commit $(CODES_COMMIT) $(addprefix --only ,$(PLOTS))
+
+# datasheet tables, outside CI, from a run's folder and the codes record; the names say which runs made them
+RUN_NAME = CI run of commit $(COMMIT)
+CODES_NAME = make codes run on commit $(CODES_COMMIT)
+
+tables: $(VENV)/.done
+	$(PYTHON) -m tools.datasheet_tables $(RUN_DIR) build/model signoff/brovt.toml "$(RUN_NAME)" "$(CODES_NAME)" doc/tables
 
 clean:
 	rm -rf build
