@@ -54,7 +54,7 @@ place of an amplifier.
 Pins
 ----
 
-The ranges are from the CI run of commit 2414ee9 on the extracted core.
+The ranges are from the CI run of commit 78909b2 on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -115,8 +115,10 @@ Operating conditions
      - Each sink is nine nfet_01v8 units (2 um by 4 um). outlet_current
        holds it into a diode-connected pfet_01v8 (4 um by 1 um) fed from its
        own supply at vdd, and at that load only. The compliance aimed at is
-       0.3 V to vdd (brovt architecture, section Ports), and outlets_pin.png
-       gives the current against the pin voltage.
+       0.3 V to vdd (brovt architecture, section Ports). The outlets bench
+       sweeps each load's supply so that the pin runs from 0.3 V to vdd,
+       and the plot outlets.png gives the current against the pin voltage
+       (see Outlet current).
    * - vsi
      - Tied to vss in use. A meter on vsi must hold it at vss (the
        testbenches use a 0 V source), since the sources of the injector's
@@ -197,9 +199,13 @@ their bias with nb held at NF's gate voltage and ea at Q2's emitter.
 
 The largest error of the model against the whole reference from -20 to
 120 C at mid-scale is the row model_agreement. At every code the model
-agrees within the figures below (``make codes``, outside CI), and the
-largest errors sit at the lowest codes, where N6 carries 16% less current
-than at mid-scale.
+agrees within the figures below (``make codes``, outside CI, on the
+extracted core, which is the same drawing as that of the CI run). The
+largest errors sit at codes 0 to 3, where N6 carries up to 16% less
+current than at mid-scale, and the median over the 32 codes is 0.90 mV at
+tt, 1.04 mV at ss_cold and 1.00 mV at ff_hot. The same record gives vref at
+all 32 codes at every 10 C from -20 to 120 C, in build/model/codes.csv for
+the model and codes_extracted.csv for the transistors.
 
 .. include:: tables/codes.rst
 
@@ -218,7 +224,11 @@ The sensing pair dominates the untrimmed spread, because its offset comes
 off V_T ln 8 and the output gain of about five multiplies it, but it hardly
 moves the drift, which trim removes. The predicted sigma stands beside the
 sigma of untrimmed vref at 27 C over the trim bench's 20 samples of the same
-run in the table of the trim section.
+run in the table of the trim section: the model predicts 7.6 to 8.0 mV and
+the samples give 8.5 to 8.8 mV, about 10% more. The sigma of 20 samples is
+itself uncertain by about 16% (one standard error), and the model's
+sensitivities are linear, so the two agree within what 20 samples can
+tell.
 
 Noise
 ~~~~~
@@ -271,8 +281,38 @@ and 0.94 at ff_hot. Both outlets give the same current to four digits.
      - 5.850
      - 6.539
 
-The figures are from the outlets bench in the CI run of commit 2414ee9, at
+The figures are from the outlets bench in the CI run of commit 78909b2, at
 mid-scale, with each corner's process, supply and passives.
+
+The outlets bench also sweeps each load's supply, with the other at vdd, so
+that the outlet pin runs from 0.3 V to vdd at 27 C. Each sink is a plain
+nfet_01v8 mirror of 4 um length, so its current rises with the pin
+voltage, by 0.29 to 0.30 uA per volt. Both outlets give the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - at 0.3 V (uA)
+     - at vdd (uA)
+     - slope (uA/V)
+   * - tt, vdd 1.8 V
+     - 4.826
+     - 5.268
+     - 0.294
+   * - ss_cold, vdd 1.62 V
+     - 4.661
+     - 5.040
+     - 0.287
+   * - ff_hot, vdd 1.98 V
+     - 4.978
+     - 5.487
+     - 0.303
+
+The pin figures come from the same run, cut from the longer sweep at 0.3 V
+and at vdd by the plot script (tools/plots.py). Over that span the current
+stays within the 3 to 7 uA of outlet_current, though the row itself is held
+only with the diode load.
 
 Start-up
 --------
@@ -301,7 +341,7 @@ startup_release takes its mean over the last 10 us of a 100 us record. On a
 part the same current is read with an ammeter from vsi to vss once vref has
 settled.
 
-The start-up records of the CI run of commit 2414ee9 (extracted core, 4
+The start-up records of the CI run of commit 78909b2 (extracted core, 4
 mismatch samples at mid-scale and the nominal part at codes 0 and 31, each
 at -20 and 120 C) give the figures below.
 
@@ -350,7 +390,7 @@ vss when it is at vss, so pg carries the same load at every code. Each code
 adds one unit to the 85 of the base leg, so m rises by 0.02 a code from 1.70
 at code 0 to 2.32 at code 31, with 2.02 at mid-scale (code 16, 10000).
 vref and its slope against temperature both rise with the code. In the
-CI run of commit 2414ee9 (extracted core) one code moved the change of vref
+CI run of commit 78909b2 (extracted core) one code moved the change of vref
 from -20 to 120 C by 0.99 to 1.05 mV, and over the 21 runs of each corner
 (the nominal part and 20 mismatch samples) the trim bench chose codes 13 to
 19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot.
@@ -362,9 +402,10 @@ Each part is trimmed at -20 and 120 C, as the trim bench does. vref must be
 read through a gate-input buffer or a meter of at least 1 GOhm including pad
 leakage. With 1 GOhm on vref the trim bench moved vref by 0.103 to 0.106 mV
 at 120 C at the chosen code (trim_meter_shift in the CI run of commit
-2414ee9). With a 10 MOhm meter in its place the trim bench chose code 30 in
-place of 15 at tt, and the meter moved vref by 13.4 mV at 120 C (the design
-review, second review, case S2).
+78909b2). In a one-off run outside CI on the schematic of commit eb45508,
+a 10 MOhm meter in its place made the trim bench choose code 30 in place
+of 15 at tt, and moved vref by 13.4 mV at 120 C (the design review, second
+review, case S2).
 
 1. Read vref at codes 8 and 24 at -20 C and at 120 C. The drift of a code
    is D(code) = vref(120 C) - vref(-20 C).
@@ -386,7 +427,7 @@ The neighbours are not known until both probe temperatures have been read.
 A test flow that should pass each temperature once can read vref at every
 code at the first temperature.
 
-In the CI run of commit 2414ee9 (extracted core) the nominal part at tt went
+In the CI run of commit 78909b2 (extracted core) the nominal part at tt went
 as follows. The probes gave D(8) = -9.231 mV and D(24) = 7.522 mV, so s was
 1.047 mV a code and the line crossed zero at 16.82. The predicted code was
 17, and its neighbours gave the drifts below, so code 17 was kept and the
@@ -433,6 +474,19 @@ sets the code from the formula against the code that the trim bench chose
 for each of its 20 samples, and the model's predicted sigma of untrimmed
 vref at 27 C against the sigma of those samples (the same samples, with the
 meter removed, at code 16).
+
+At tt and ss_cold the formula gave the trim bench's code for 18 and 19 of
+the 20 samples and was within one code for all of them. At ff_hot it gave
+the same code for 12 samples and was within one code for 19; the
+twentieth, sample 12, took code 10 from the formula and 8 from the trim
+bench. The model's s at ff_hot is 1.105 mV a code, while the trim bench
+measured 0.99 mV a code between codes 8 and 24 on the nominal part and
+0.88 mV on sample 12, whose drift at mid-scale was 6.75 mV. A smaller s
+puts the code further from mid-scale, so at ff_hot the formula falls short
+by a code more often. The neighbour check of step 3 moves the code to the
+trim bench's choice wherever the two differ by one, so a flow that uses
+the formula should also read the second neighbour on the side away from
+mid-scale.
 
 .. include:: tables/samples.rst
 
@@ -521,63 +575,63 @@ A minimal deck, run from the project root, with $PDK_ROOT written out:
     .end
 
 The pins follow the order vdd vss vsi vref trim0 to trim4 isink1 isink2, so
-this deck sets code 10000. Run with ngspice 45 on the schematic core, it
-gives vref of 0.7334 V and 4.08 uA in each outlet at 27 C, and a box of
-17.64 ppm/C from -20 to 120 C.
+this deck sets code 10000. Run with ngspice 45 on the schematic core of
+commit a2e67fc, it gave vref of 0.7339 V and 4.94 uA in each outlet at
+27 C, and a box of 16.26 ppm/C from -20 to 120 C (the temperature sweep's
+29 points taken through the project's box TC measure).
 
 Figures
 -------
 
-.. image:: vref_corners.png
+The plots are drawn by tools/plots.py (``make plots``) from the output
+folder of the CI run of commit 78909b2, a clean clone run with
+``bash .ci/run``, and the footer of each plot names its run and whether
+the core in it is extracted or schematic.
+
+.. image:: tempco.png
    :alt: vref against temperature at the three corners
 
 vref against temperature at mid-scale at tt, ss_cold and ff_hot (tempco
-bench, CI run of commit 2414ee9, extracted core).
+bench, CI run of commit 78909b2, extracted core).
 
-.. image:: vref_trimmed.png
+.. image:: trim.png
    :alt: trimmed vref against temperature over the mismatch samples
 
 vref against temperature for the 20 mismatch samples of each corner, each at
-its own trimmed code (trim bench, CI run of commit 2414ee9, extracted core).
+its own trimmed code (trim bench, CI run of commit 78909b2, extracted core).
 
 .. image:: psrr.png
    :alt: supply rejection against frequency
 
 Supply rejection at vref against frequency at 27 C at the three corners
-(psrr bench, extracted core). The CI run of commit 2414ee9 kept no AC curve,
-so the footer of the plot names the run that made it.
+(psrr bench, CI run of commit 78909b2, extracted core).
 
 .. image:: startup.png
    :alt: start-up transient
 
 vref and the current in vsi during a supply ramp from 0 V to vdd in 10 us
-at the three corners (startup bench, CI run of commit 2414ee9, extracted
+at the three corners (startup bench, CI run of commit 78909b2, extracted
 core).
 
-.. image:: vref_code.png
+.. image:: codes.png
    :alt: vref against trim code
 
-vref against the trim code at -20, 27 and 120 C at tt. The footer of the
-plot names its run and whether its points come from the model, the schematic
-or the extracted core.
+vref against the trim code at -20, 27 and 120 C at tt, from the model
+(``make codes`` on commit 6b61c56, whose extracted core is the same
+drawing as that of the CI run). The model agrees with the transistors
+within the figures of the codes table in Model.
 
-.. image:: outlets_temp.png
-   :alt: outlet current against temperature
+.. image:: outlets.png
+   :alt: outlet current against temperature and against pin voltage
 
-Outlet current against temperature at mid-scale at the three corners
-(outlets bench, extracted core). The CI run of commit 2414ee9 kept no sweep,
-so the footer of the plot names the run that made it.
-
-.. image:: outlets_pin.png
-   :alt: outlet current against pin voltage
-
-Outlet current against the voltage of the outlet pin from 0.3 V to vdd
-(outlets bench, extracted core). The CI run of commit 2414ee9 kept no sweep,
-so the footer of the plot names the run that made it.
+Outlet current against temperature at mid-scale, with each load's supply at
+vdd, and against the outlet pin's voltage from 0.3 V to vdd at 27 C, at
+the three corners (outlets bench, CI run of commit 78909b2, extracted
+core). Solid lines are isink1 and dashed lines isink2.
 
 .. image:: core_layout.png
    :alt: layout of the core
 
 The drawn core (ptat_core and out_pair) as layout/core.py draws it, pictured
-by tools/layout_png.py. Its area is 10581 um2 in the CI run of commit
-2414ee9 (signoff/core.toml).
+by tools/layout_png.py. Its area is 10581 um2 (core_area in the CI run of
+commit 78909b2, signoff/core.toml).

@@ -305,11 +305,12 @@ README's results table gives the schematic beside them.
        ff_hot and 120 C 61.5 and 59.9 mV, and 58.0 and 58.5 mV (the headroom
        bench on the extracted core of commit 03eb41a). A level shift of SD's
        gate was not used, since SD's drain is already the lowest node of the
-       branch. process_tracking is 0.835 at ss_cold and 0.856 at ff_hot
-       (0.851 and 0.871 on the schematic), so the aim of 0.85 is missed by
-       0.015 at ss_cold on the extracted core, well inside the window of 0.7
-       to 1.3. tc_trimmed_stretch is met, 36.8 ppm/C worst over the samples
-       at ff_hot (48.7 on the schematic).
+       branch. process_tracking, on the N6 unit as drawn (5 um by 3 um), is
+       0.846 at ss_cold and 0.868 at ff_hot (0.857 and 0.877 on the
+       schematic of commit a2e67fc), so the aim of 0.85 is missed by 0.004 at
+       ss_cold on the extracted core (CI run of commit 78909b2), well inside
+       the window of 0.7 to 1.3. tc_trimmed_stretch is met, 36.8 ppm/C worst
+       over the samples at ff_hot (43.0 on the schematic).
      - process_tracking, tc_trimmed_mismatch, tc_trimmed_stretch; the
        headroom bench prints the four voltages
    * - C3

@@ -355,6 +355,7 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="build/signoff/brovt", type=Path)
     parser.add_argument("--commit", required=True)
     parser.add_argument("--codes", default="build/model/codes.csv", type=Path)
+    parser.add_argument("--codes-commit", help="the commit of the codes record's run, if not --commit")
     parser.add_argument("--out", default="doc", type=Path)
     parser.add_argument("--only", action="append", choices=sorted(PLOTS))
     options = parser.parse_args(argv)
@@ -381,7 +382,7 @@ def main(argv=None):
     for name in chosen:
         _, draw = PLOTS[name]
         if name == "codes":
-            footer = f"trim code table of commit {options.commit}, source {loaded[name][1]}"
+            footer = f"make codes of commit {options.codes_commit or options.commit}, source {loaded[name][1]}"
         else:
             footer = f"{origin} of commit {options.commit}, {loaded[name][1]}"
         draw(loaded[name], footer, options.out / f"{name}.png")

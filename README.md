@@ -17,35 +17,35 @@ Every block is transistors from the PDK. The core (ptat_core and out_pair) is dr
 
 ## Results
 
-Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The sch columns come from `signoff sim signoff/brovt.toml` of every bench with `--schematic` on commit 03eb41a. The ext columns come from the clean-clone CI run of commit 03eb41a (`bash .ci/run` with HOME empty, which ran `signoff run signoff/brovt.toml` on the extracted core with the start-up and the outlets as schematics and ended SIGNOFF OPEN). The table was typed out by tools/results_table.py from the two runs' spec/values.csv.
+Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit 78909b2 (`bash .ci/run` with HOME empty and ../shared beside the clone, which ran `signoff run signoff/brovt.toml` on the extracted core with the start-up and the outlets as schematics and ended SIGNOFF PASS). The sch columns come from `signoff sim signoff/brovt.toml` of every bench with `--schematic` on commit a2e67fc, whose cells are those of 78909b2. The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extracted core. The table was typed out by tools/results_table.py from the two runs' spec/values.csv and the model bench's logs.
 
-| Row | Limit | Unit | tt sch | tt ext | ss_cold sch | ss_cold ext | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|---|
-| tc_trimmed | <= 100 | ppm/C | 17.64 | 10.77 | 10.55 | 6.471 | 33.03 | 28.4 |
-| tc_trimmed_mismatch | <= 100 | ppm/C | 19.99 | 12.95 | 14.31 | 6.666 | 48.68 | 36.81 |
-| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | 19.99 | 12.95 | 14.31 | 6.666 | 48.68 | 36.81 |
-| psrr_100hz | >= 34 | dB | 61.16 | 60.7 | 62.12 | 60.76 | 53.04 | 55.48 |
-| psrr_100khz | >= 20 | dB | 26.55 | 25.07 | 25.98 | 24.57 | 27.05 | 25.48 |
-| line_regulation | <= 20 | mV/V | 0.3353 | 0.3578 | 0.3353 | 0.3803 | 0.4031 | 0.405 |
-| supply_current | <= 22 | uA | 8.361 | 8.655 | n/a | n/a | n/a | n/a |
-| startup_time | <= 50 | us | 29.78 | 31.93 | 36.65 | 40.59 | 27.55 | 27.96 |
-| startup_release | <= 10 | nA | 0.009938 | 0.01295 | 0.00667 | 0.008733 | 0.01637 | 0.02129 |
-| headroom | >= 50 | mV | n/a | n/a | 115.8 | 101.6 | n/a | n/a |
-| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | 0.851 | 0.8351 | 0.8706 | 0.8561 |
-| loop_phase_margin | >= 45 | deg | 51.26 | 50.66 | 50.04 | 49.29 | 52.64 | 52.22 |
-| model_agreement | <= 5 | mV | not built | not built | not built | not built | not built | not built |
-| function_typical | <= 150 | ppm/C | 17.64 | 14.78 | n/a | n/a | n/a | n/a |
-| function_corners | >= 0.5 and <= 1.1 | V | 0.7334 | 0.734 | 0.7484 | 0.7486 | 0.7229 | 0.7239 |
-| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7207 | 0.7127 | 0.7143 | 0.706 | 0.7262 | 0.7194 |
-| outlet_current | >= 3 and <= 7 | uA | 3.4 | 6.156 | 3.37 | 3.913 | 3.417 | 6.539 |
-| startup_reaches_final | <= 1 | % | 9.283e-06 | 5.194e-06 | 1.405e-05 | 3.225e-05 | 1.522e-05 | 6.102e-06 |
-| headroom_corners | >= 50 | mV | n/a | n/a | 69.63 | 67.07 | 54.29 | 56.23 |
-| startup_end_codes | <= 50 | us | 36.33 | 36.99 | 43.51 | 44.47 | 34.94 | 33.9 |
-| trim_meter_shift | <= 0.5 | mV | 0.1059 | 0.1032 | 0.1052 | 0.1058 | 0.1073 | 0.1059 |
-| output_path_peak | <= 0.8 |  | 0.7245 | 0.7231 | 0.7208 | 0.7196 | 0.7282 | 0.7266 |
-| seeded_solutions | <= 1 | mV | 0.007987 | 0.00829 | 0.003813 | 0.002718 | 0.00715 | 0.00676 |
+| Row | Limit | Unit | tt mod | tt sch | tt ext | ss_cold mod | ss_cold sch | ss_cold ext | ff_hot mod | ff_hot sch | ff_hot ext |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tc_trimmed | <= 100 | ppm/C | 7.298 | 16.26 | 10.77 | 2.633 | 12.81 | 6.471 | 24.65 | 34.7 | 28.4 |
+| tc_trimmed_mismatch | <= 100 | ppm/C | - | 19.91 | 12.95 | - | 14.05 | 6.666 | - | 42.98 | 36.81 |
+| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 19.91 | 12.95 | - | 14.05 | 6.666 | - | 42.98 | 36.81 |
+| psrr_100hz | >= 34 | dB | - | 60.35 | 60.7 | - | 61.13 | 60.76 | - | 54.09 | 55.48 |
+| psrr_100khz | >= 20 | dB | - | 26.6 | 25.07 | - | 25.97 | 24.57 | - | 27.19 | 25.48 |
+| line_regulation | <= 20 | mV/V | - | 0.3508 | 0.3578 | - | 0.3581 | 0.3803 | - | 0.4203 | 0.405 |
+| supply_current | <= 22 | uA | - | 8.65 | 8.655 | n/a | n/a | n/a | n/a | n/a | n/a |
+| startup_time | <= 50 | us | - | 28.37 | 31.93 | - | 35.62 | 40.59 | - | 25.92 | 27.96 |
+| startup_release | <= 10 | nA | - | 0.01463 | 0.01295 | - | 0.009599 | 0.008733 | - | 0.02336 | 0.02129 |
+| headroom | >= 50 | mV | n/a | n/a | n/a | - | 113 | 101.6 | n/a | n/a | n/a |
+| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | n/a | - | 0.8572 | 0.8463 | - | 0.8767 | 0.8676 |
+| loop_phase_margin | >= 45 | deg | - | 51.7 | 50.66 | - | 50.2 | 49.29 | - | 53.39 | 52.22 |
+| model_agreement | <= 5 | mV | 0.7247 | 1.745 | 0.7247 | 0.6427 | 1.687 | 0.6427 | 0.5994 | 1.565 | 0.5994 |
+| function_typical | <= 150 | ppm/C | 18.82 | 16.26 | 14.78 | n/a | n/a | n/a | n/a | n/a | n/a |
+| function_corners | >= 0.5 and <= 1.1 | V | 0.7342 | 0.7339 | 0.734 | 0.749 | 0.7488 | 0.7486 | 0.7233 | 0.724 | 0.7239 |
+| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7127 | 0.7165 | 0.7127 | 0.706 | 0.7104 | 0.706 | 0.7194 | 0.7197 | 0.7194 |
+| outlet_current | >= 3 and <= 7 | uA | - | 6.203 | 6.156 | - | 3.922 | 3.913 | - | 6.561 | 6.539 |
+| startup_reaches_final | <= 1 | % | - | 1.14e-05 | 5.194e-06 | - | 6.558e-06 | 3.225e-05 | - | 1.813e-05 | 6.102e-06 |
+| headroom_corners | >= 50 | mV | n/a | n/a | n/a | - | 68.07 | 67.07 | - | 56.11 | 56.23 |
+| startup_end_codes | <= 50 | us | - | 35.8 | 36.99 | - | 42.96 | 44.47 | - | 35.29 | 33.9 |
+| trim_meter_shift | <= 0.5 | mV | - | 0.1052 | 0.1032 | - | 0.1065 | 0.1058 | - | 0.1053 | 0.1059 |
+| output_path_peak | <= 0.8 |  | - | 0.7234 | 0.7231 | - | 0.7198 | 0.7196 | - | 0.727 | 0.7266 |
+| seeded_solutions | <= 1 | mV | - | 0.007548 | 0.00829 | - | 0.002692 | 0.002718 | - | 0.006471 | 0.00676 |
 
-The rows are the specification's, as locked, and the project's own: outlet_current, startup_reaches_final, trim_meter_shift, output_path_peak, seeded_solutions, headroom_corners and startup_end_codes. Every row is met on the extracted core except model_agreement, whose model is not built and which stands in signoff/pending. The outlets read lower on the schematic, whose core has one-unit fingers, than against the extracted core, whose fingers hold two units as the outlets' own do. In the CI run the least headroom margins on the extracted core are 101.6 mV at ss_cold and -20 C (the 16-unit trim leg's cascode), 67.1 mV at ss and 120 C (the upper half of SD's sink), 272.0 mV at ff and -20 C (the same) and 56.2 mV at ff_hot and 120 C (the upper half of SD). Over the 21 runs of each corner the trim bench chose codes 13 to 19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot (11 to 19, 13 to 20 and 5 to 17 on the schematic). The summed bench time of the CI run was 8798 s; the run took 20 minutes on 8 cores, while a schematic run shared the machine, and 13.9 minutes alone on the previous commit 24b85c4.
+The rows are the specification's, as locked, and the project's own: outlet_current, startup_reaches_final, trim_meter_shift, output_path_peak, seeded_solutions, headroom_corners and startup_end_codes. Every row is met on the extracted core and on the schematic at every corner, and signoff/pending lists no open item. Up to commit 6b61c56 the schematic's pg legs were 1 um units where the drawn fingers are 2 um, and its outlets read 17% low; the schematic now has the drawn fingers (doc/failures.rst). In the CI run the least headroom margins on the extracted core are 101.6 mV at ss_cold and -20 C (the 16-unit trim leg's cascode), 67.1 mV at ss and 120 C (the upper half of SD's sink), 272.0 mV at ff and -20 C (the same) and 56.2 mV at ff_hot and 120 C (the upper half of SD). Over the 21 runs of each corner the trim bench chose codes 13 to 19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot. The CI run took 9.3 minutes alone on 8 cores, and its benches took 2614 s in sum.
 
 ## Pins
 
@@ -54,13 +54,13 @@ The rows are the specification's, as locked, and the project's own: outlet_curre
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | |
 | vsi | ground | 0 V | return of the start-up injector, tied to vss in use |
-| vref | output | 0.72 to 0.75 V at mid-scale over the corners, 0.65 to 0.82 V over the codes | drives gates only, 1 pF load; overshoots to at most 0.91 V during start-up on the schematic and 0.93 V on the extracted core, over the corners, samples and end codes |
+| vref | output | 0.72 to 0.75 V at mid-scale over the corners, 0.66 to 0.80 V at codes 0 and 31 at -20 and 120 C | drives gates only, 1 pF load; overshoots to at most 0.94 V during start-up on the schematic and 0.93 V on the extracted core, over the corners, samples and end codes |
 | trim0 to trim4 | static input | vss or vdd | code 10000 is mid-scale |
 | isink1, isink2 | current sink | 3 to 7 uA over -20 to 120 C, 4.94 uA at tt and 27 C on the extracted core | each into a diode-connected pfet_01v8 load |
 
 ## Blocks
 
-Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets are regular arrays of one pg mirror unit (pfet_01v8_lvt, 1 um by 10 um), so they are typed out by cells/generate.py, which holds the sizes and the reasons for them. core and brovt are hand-written, and so is startup but for the repeated lines of its pull-up copy and current limit, which were typed out once by throwaway loops.
+Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets are regular arrays of one pg mirror unit (pfet_01v8_lvt, 1 um by 10 um) in fingers of two units, so they are typed out by cells/generate.py, which holds the sizes and the reasons for them. core and brovt are hand-written, and so is startup but for the repeated lines of its pull-up copy and current limit, which were typed out once by throwaway loops.
 
 | Block | Contents |
 |---|---|
@@ -71,7 +71,7 @@ Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets ar
 | core | ptat_core and out_pair, the drawn cell |
 | brovt | core, startup and outlets |
 
-The drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold, so the outlets and the start-up's copy of the core current are typed out in fingers of two units as well.
+The drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold, so every pg leg of the schematic, the outlets and the start-up's copy of the core current are typed out in fingers of two units as well, with an odd unit in a finger of its own as drawn (design failures, section "Schematic mirror units narrower than the drawn fingers").
 
 ## Testbenches
 
@@ -87,7 +87,7 @@ Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd o
 | startup | deck, DC solution for the running vref, then a 0 to vdd ramp in 10 us, also at codes 0 and 31, with the peak of vref | startup_time, startup_release, startup_reaches_final, startup_end_codes |
 | headroom | operating point, V_DS against V_dsat of one device of every saturated group, found by connectivity, the device that sets the least margin, and the V_SD of SA and SD and V_DS of their sinks | headroom, headroom_corners |
 | tracking | vref and the constant-current threshold (100 nA times W/L at V_DS of 0.1 V) of the N6 unit, at the corner and at tt with the corner's vdd | process_tracking |
-| outlets | deck, operating point | outlet_current |
+| outlets | deck, operating point, a temperature sweep, and each outlet's pin from 0.3 V to vdd by its load's supply | outlet_current |
 | loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz | loop_phase_margin, output_path_peak |
 | noise | deck, .noise at vref with the sparse solver, density at 100 Hz, 1 kHz, 10 kHz and 100 kHz | noise_10khz |
 | model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; mismatch runs of the blocks, the model at every code, and the noise at 10 kHz by group of devices | model_agreement |
@@ -128,7 +128,7 @@ The core (ptat_core and out_pair) is drawn by layout/core.py with klayout.db int
 
 Every block has its own guard ring, and the pg array's outer well-tap strips are the top and bottom of its ring. Each row brings its terminals out on met2 tracks. Nets between rows and blocks run on met3 stubs joined by met4 lines, and every port, with bq, bc, ea and ed, is labelled on that wiring in the top cell. A rerun of `make layout` gives the same GDS byte for byte.
 
-signoff/brovt.toml gives the core its layout, so every row of the specification simulates the extracted core. signoff/core.toml signs the drawn core off alone, at the three corners, with the start-up and the outlets beside it as schematics (benches/vref.sp), since the core alone has a zero-current solution. LVS compares the layout with cells/core.spice, cells/ptat_core.spice and cells/out_pair.spice. The figures below are from the clean-clone CI run of commit 03eb41a.
+signoff/brovt.toml gives the core its layout, so every row of the specification simulates the extracted core. signoff/core.toml signs the drawn core off alone, at the three corners, with the start-up and the outlets beside it as schematics (benches/vref.sp), since the core alone has a zero-current solution. LVS compares the layout with cells/core.spice, cells/ptat_core.spice and cells/out_pair.spice. The figures below are from the clean-clone CI run of commit 78909b2.
 
 | Row or check | Result |
 |---|---|
@@ -138,15 +138,15 @@ signoff/brovt.toml gives the core its layout, so every row of the specification 
 | core_vref (0.5 to 1.1 V) | 0.7340 V at tt, 0.7486 V at ss_cold, 0.7239 V at ff_hot |
 | core_area (at most 12000 um2) | 10581 um2 (135.5 by 78.1 um) |
 
-In the extraction of commit 03d65b1, before the sink bias gained its second diode unit, Magic gave 2572 fF of wiring capacitance in all. On the main nets it was as follows.
+In the extraction of the CI run of commit 78909b2, Magic gave 2739 fF of wiring capacitance in all, summed over the capacitors of build/signoff/brovt/netlists/core.spice. On the main nets it was as follows.
 
 | Net | Wiring capacitance | Largest part |
 |---|---|---|
-| ea | 359 fF | 162 fF to ed |
-| ed | 379 fF | 162 fF to ea |
-| nb | 136 fF | 29 fF to pg |
-| pg | 526 fF | 217 fF to vdd |
-| vref | 62 fF | 19 fF to vss |
+| ea | 365 fF | 163 fF to ed |
+| ed | 382 fF | 163 fF to ea |
+| nb | 150 fF | 29 fF to pg |
+| pg | 552 fF | 215 fF to vdd |
+| vref | 58 fF | 21 fF to vss |
 
 Most of the coupling between ea and ed comes from the pg array, where the drain tracks of P1 and P2 run side by side on met2 across nine rows.
 
@@ -162,6 +162,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make codes` | runs the model and the whole reference at all 32 codes at the three corners, outside CI, into build/model (recorded in the datasheet) |
 | `make plots` | draws the datasheet's plots into doc/ from a signoff run (RUN_DIR) and build/model/codes.csv, outside CI |
+| `make tables` | types out the datasheet's tables into doc/tables/ from a signoff run (RUN_DIR) and build/model, outside CI |
 | `.ci/run` | installs what the project uses and calls `make test` |
 
 `signoff sim signoff/brovt.toml BENCH --corner tt` runs one bench while designing. The planted faults are patches that signoff applies to a copy:
