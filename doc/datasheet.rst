@@ -209,6 +209,12 @@ the model and codes_extracted.csv for the transistors.
 
 .. include:: tables/codes.rst
 
+The record at every code, from the same run: vref at 27 C and its drift
+from -20 to 120 C on the extracted core at each corner, and the model's
+largest error at that code over the three corners and the 15 temperatures.
+
+.. include:: tables/codes_detail.rst
+
 Mismatch
 ~~~~~~~~
 

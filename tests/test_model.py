@@ -12,7 +12,7 @@ from model.equations import Point, overdrive_first_order, saturation, thermal_vo
 from model.fit import level_at, log_curve, ratio_at, row_at, saturation_fit, triode_fit
 from model.reference import crossing, grid
 from model.spread import code_from_drift, predicted_sigma, sensitivities
-from tools.codes_table import gather, summary
+from tools.codes_table import gather, per_code, summary
 from tools.datasheet_tables import model_runs, table
 from tools.model_report import collect, compare
 
@@ -246,6 +246,29 @@ def test_codes_table_on_a_known_run(tmp_path):
     assert worst == pytest.approx(0.8e-3)
     assert low == pytest.approx(-17.3e-3)
     assert high == pytest.approx(14.9e-3)
+
+
+def test_codes_per_code_on_a_known_run():
+    _, table = gather(ROOT / "tests/cases/codes_run")
+    [(low, vref0, drift0, error0), (high, vref31, drift31, error31)] = per_code(table, at=-20.0)
+    assert (low, high) == (0, 31)
+    assert vref0 == {"tt": pytest.approx(0.6825)} and vref31 == {"tt": pytest.approx(0.7759)}
+    assert drift0["tt"] == pytest.approx(-17.3e-3) and drift31["tt"] == pytest.approx(14.9e-3)
+    assert error0["tt"] == pytest.approx(0.8e-3) and error31["tt"] == pytest.approx(0.8e-3)
+    # the largest error found at the cold end as well as at the hot end
+    table[("tt", 0, -20.0, "model")] = 0.6845
+    assert per_code(table, at=-20.0)[0][3]["tt"] == pytest.approx(2.0e-3)
+    table[("tt", 31, 120.0, "model")] = 0.7938
+    assert per_code(table, at=120.0)[1][3]["tt"] == pytest.approx(3.0e-3)
+
+
+def test_codes_per_code_fails_without_its_temperature_or_model():
+    _, table = gather(ROOT / "tests/cases/codes_run")
+    with pytest.raises(MeasureError, match="27"):
+        per_code(table)
+    del table[("tt", 31, 120.0, "model")]
+    with pytest.raises(MeasureError, match="model lacks"):
+        per_code(table, at=-20.0)
 
 
 def test_codes_table_fails_on_garbled_rows(tmp_path):

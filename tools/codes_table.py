@@ -69,6 +69,27 @@ def summary(table):
     return found
 
 
+def per_code(table, at=27.0):
+    """Per code, in code order: the transistors' vref at the temperature at and their drift from the coldest
+    to the hottest point, and the model's largest error over temperature, each per corner."""
+    corners = sorted({key[0] for key in table})
+    found = []
+    for code in sorted({key[1] for key in table}):
+        vref, drift, error = {}, {}, {}
+        for corner in corners:
+            temps = sorted(key[2] for key in table if key[:2] == (corner, code) and key[3] == "extracted")
+            if at not in temps or len(temps) < 2:
+                raise MeasureError(f"{corner}, code {code}: the transistors' points do not span {at:g} C")
+            if any((corner, code, temp, "model") not in table for temp in temps):
+                raise MeasureError(f"{corner}, code {code}: the model lacks a temperature of the transistors")
+            extracted = {temp: table[(corner, code, temp, "extracted")] for temp in temps}
+            vref[corner] = extracted[at]
+            drift[corner] = extracted[temps[-1]] - extracted[temps[0]]
+            error[corner] = max(abs(table[(corner, code, temp, "model")] - extracted[temp]) for temp in temps)
+        found.append((code, vref, drift, error))
+    return found
+
+
 def main(folder, out):
     rows, table = gather(folder)
     out = Path(out)
