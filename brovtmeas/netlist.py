@@ -305,11 +305,32 @@ def local(net):
     return net
 
 
+def leaves(netlist, elements, name_net, path=(), mapping=None, models=()):
+    """Each element at or below elements that is no subcircuit instance, as (instance path, element, nodes).
+    name_net(path, mapping, node) names a node of the level at path, where mapping takes that level's ports
+    to the nodes of its instance."""
+    mapping = mapping or {}
+    for element in elements:
+        nodes = [name_net(list(path), mapping, node) for node in element.nodes]
+        child = netlist.subckts.get(element.model) if element.name[0] == "x" else None
+        if child is None:
+            yield list(path), element, nodes
+            continue
+        if child.name in models:
+            raise MeasureError(f"subcircuit {child.name} contains itself")
+        if len(nodes) != len(child.ports):
+            raise MeasureError(f"{'.'.join(path + (element.name,))} gives {len(nodes)} nodes to {child.name}, "
+                               f"which has {len(child.ports)} ports")
+        yield from leaves(netlist, child.elements, name_net, path + (element.name,), dict(zip(child.ports, nodes)),
+                          models + (child.name,))
+
+
 def flatten(netlist, name):
     """Every element of subcircuit name and of the levels below it, in one Subckt whose nets carry local names."""
     if name not in netlist.subckts:
         raise MeasureError(f"no subcircuit {name}")
-    flat = Subckt(name, [local(port) for port in netlist.subckts[name].ports])
+    top = netlist.subckts[name]
+    flat = Subckt(name, [local(port) for port in top.ports])
     owners = {}
 
     def resolve(path, mapping, node):
@@ -321,21 +342,9 @@ def flatten(netlist, name):
             raise MeasureError(f"net {net} stands for {node} in {'.'.join(path) or name} and in {'.'.join(owner[0]) or name}")
         return net
 
-    def walk(subckt, path, mapping, models):
-        for item in subckt.elements:
-            nodes = [resolve(path, mapping, node) for node in item.nodes]
-            child = netlist.subckts.get(item.model) if item.name[0] == "x" else None
-            if child is None:
-                copy = Element(item.line, item.tokens, nodes, item.model)
-                copy.name = "/".join(path + [item.name])
-                flat.elements.append(copy)
-                continue
-            if item.model in models:
-                raise MeasureError(f"subcircuit {item.model} contains itself")
-            if len(nodes) != len(child.ports):
-                raise MeasureError(f"{item.name} gives {len(nodes)} nodes to {item.model}, which has {len(child.ports)} ports")
-            walk(child, path + [item.name], dict(zip(child.ports, nodes)), models + [item.model])
-
-    top = netlist.subckts[name]
-    walk(top, [], {port: local(port) for port in top.ports}, [name])
+    for path, item, nodes in leaves(netlist, top.elements, resolve, mapping={port: local(port) for port in top.ports},
+                                    models=(name,)):
+        copy = Element(item.line, item.tokens, nodes, item.model)
+        copy.name = "/".join(path + [item.name])
+        flat.elements.append(copy)
     return flat

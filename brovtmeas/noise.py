@@ -7,7 +7,7 @@ from pathlib import Path
 
 from brovtmeas import MeasureError
 from brovtmeas.checks import NUMBER, number, scalar
-from brovtmeas.netlist import GATE, MOS, Netlist, Subckt, find_breaks, one, triode_chain
+from brovtmeas.netlist import GATE, MOS, Netlist, Subckt, find_breaks, leaves, one, triode_chain
 
 ROLES = (
     "sensing pair", "q2 and q3", "p1 and p2", "pf", "nf", "n4 and n4c", "n6", "output legs",
@@ -24,28 +24,14 @@ def flatten(netlist):
     """Every element below the top level in one subcircuit, named by its instance path, on nets named by theirs."""
     flat = Subckt("flat", [])
 
-    def walk(elements, path, net_of, models):
-        for element in elements:
-            name = ".".join(path + [element.name])
-            subckt = netlist.subckts.get(element.model) if element.name[0] == "x" else None
-            if subckt is None:
-                leaf = copy.copy(element)
-                leaf.name = name
-                leaf.nodes = [net_of(node) for node in element.nodes]
-                flat.elements.append(leaf)
-                continue
-            if subckt.name in models:
-                raise MeasureError(f"subcircuit {subckt.name} contains itself")
-            if len(element.nodes) != len(subckt.ports):
-                raise MeasureError(f"{name} has {len(element.nodes)} nodes, {subckt.name} has {len(subckt.ports)} ports")
-            ports = dict(zip(subckt.ports, (net_of(node) for node in element.nodes)))
+    def name_net(path, mapping, node):
+        return "0" if node in GROUND else mapping.get(node, ".".join(path + [node]))
 
-            def inner(node, ports=ports, name=name):
-                return "0" if node in GROUND else ports.get(node, f"{name}.{node}")
-
-            walk(subckt.elements, path + [element.name], inner, models + [subckt.name])
-
-    walk(netlist.top, [], lambda node: "0" if node in GROUND else node, [])
+    for path, element, nodes in leaves(netlist, netlist.top, name_net):
+        leaf = copy.copy(element)
+        leaf.name = ".".join(path + [element.name])
+        leaf.nodes = nodes
+        flat.elements.append(leaf)
     return flat
 
 

@@ -41,13 +41,18 @@ def gather(folder):
     if not paths:
         raise MeasureError(f"no codes runs under {folder}")
     rows = [row for path in paths for row in read_rows(path)]
+    return rows, keyed(rows)
+
+
+def keyed(rows):
+    """vref by (corner, code, temperature, source), each key once."""
     table = {}
     for corner, code, temp, vref, source in rows:
         key = (corner, code, temp, source)
         if key in table:
             raise MeasureError(f"{key} appears twice")
         table[key] = vref
-    return rows, table
+    return table
 
 
 def summary(table):

@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 from brovtmeas import MeasureError, read_values
-from tools.codes_table import per_code, summary
+from tools.codes_table import keyed, per_code, read_rows, summary
 from tools.model_report import collect, compare
 from tools.results_table import CORNERS, MODEL, limits, read, worst
 
@@ -129,16 +129,8 @@ def codes_detail_table(folder):
 
 
 def gather_built(folder):
-    found = {}
-    for name in ("codes.csv", "codes_extracted.csv"):
-        path = Path(folder) / name
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            for row in reader:
-                found[(row["corner"], int(row["code"]), float(row["temp_c"]), row["source"])] = float(row["vref_v"])
-        if not found:
-            raise MeasureError(f"{path} holds no rows")
-    return found
+    """The codes record that tools/codes_table.py wrote into folder, model and transistors."""
+    return keyed([row for name in ("codes.csv", "codes_extracted.csv") for row in read_rows(Path(folder) / name)])
 
 
 def main(run_folder, codes_folder, config, run_name, codes_name, output):
