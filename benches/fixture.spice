@@ -1,5 +1,5 @@
 * reference under test, pins as a user wires them
-xdut vdd 0 vsi vref trim0 trim1 trim2 trim3 trim4 isink1 isink2 brovt
+xdut vdd 0 vsi vref trim0 trim1 trim2 trim3 trim4 isink1 isink2 pd brovt
 vsi vsi 0 0
 cload vref 0 1p
 
@@ -26,3 +26,11 @@ vload1 load1 0 {vdd}
 xload1 isink1 isink1 load1 load1 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vload2 load2 0 {vdd}
 xload2 isink2 isink2 load2 load2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* power-down through 1 kohm with 1 ns edges: pd_start until pd_edge, pd_middle for pd_width, then pd_end,
+* each a fraction of vdd, on top of vdd times pd_track; every level is vss unless a bench sets it
+.param pd_start=0 pd_middle=0 pd_end=0 pd_edge=1 pd_width=1 pd_track=0
+epdref pdref 0 vdd 0 {pd_track}
+vpd pdsrc pdref pwl(0 {pd_start*vdd} {pd_edge} {pd_start*vdd} {pd_edge+1n} {pd_middle*vdd} {pd_edge+pd_width} {pd_middle*vdd}
++ {pd_edge+pd_width+1n} {pd_end*vdd})
+rpd pd pdsrc 1k

@@ -14,13 +14,15 @@ TOLERANCE = 50e-6
 vdd = float(os.environ["SIGNOFF_VDD"])
 folder = Path(os.environ["SIGNOFF_DIR"])
 
-# seeded nets, named from the top of the bench; high is the state once met at tt and code 30
+# seeded nets, named from the top of the bench; high is the state once met at tt and code 30,
+# and power_down is the state that pd leaves behind, solved here with pd at vss
 SEEDS = {
     "high": {"vref": 1.1, "xdut.pg": vdd - 0.75},
     "vref_0v": {"vref": 0.0},
     "vref_1v2": {"vref": 1.2},
     "nb_vss": {"xdut.nb": 0.0},
     "nb_vdd": {"xdut.nb": vdd},
+    "power_down": {"xdut.pg": vdd, "xdut.nb": 0.0, "vref": 0.0, "xdut.xoutlets.od": 0.0, "xdut.xstart.sx": 0.0},
 }
 
 # running vref from a supply ramp, as the part powers up, since any operating point could itself land in a wrong state

@@ -7,7 +7,7 @@ from brovtmeas.headroom import least_margin
 from brovtmeas.loops import loop_figures, loop_summary, read_run, return_ratio
 from brovtmeas.records import read_table, read_values
 from brovtmeas.seeds import largest_distance, op_route, settled_level
-from brovtmeas.settle import settle_time
+from brovtmeas.settle import last_fall, settle_time
 from brovtmeas.threshold import cc_threshold
 from brovtmeas.trim import best_code, neighbours, predict_code
 
@@ -17,6 +17,7 @@ __all__ = [
     "box_tc_ppm",
     "cc_threshold",
     "largest_distance",
+    "last_fall",
     "least_margin",
     "loop_figures",
     "loop_summary",

@@ -38,3 +38,22 @@ def settle_time(times, values, final, tol=0.01, start=0.0, valid=(0.5, 1.1)):
     fraction = (edge - values[last]) / (values[last + 1] - values[last])
     entry = times[last] + fraction * (times[last + 1] - times[last])
     return float(max(entry - start, 0.0))
+
+
+def last_fall(times, values, level):
+    """Time at which values last fall through level, interpolated; the record must end below it."""
+    times = series(times, "times")
+    values = series(values, "values")
+    pair(times, values, "times", "values", least=2)
+    increasing(times, "times")
+    level = scalar(level, "level")
+
+    above = values > level
+    if above[-1]:
+        raise MeasureError(f"record ends at {values[-1]:g}, above {level:g}")
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if not falls.size:
+        raise MeasureError(f"record never falls through {level:g}")
+    index = int(falls[-1])
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return float(times[index] + fraction * (times[index + 1] - times[index]))

@@ -145,13 +145,15 @@ def out_pair():
 
 
 def outlets():
-    lines = [".subckt outlets vdd vss pg isink1 isink2", ""]
+    lines = [".subckt outlets vdd vss pg isink1 isink2 pd", ""]
     lines += cascode_bias("s") + [""]
     lines += ["* reference leg",
               *units("po", OUTLET_UNITS, "ox", note="50 units copy i, in fingers of two as the drawn core's mirror has them"),
               cascode("poc", "ox", "od", OUTLET_UNITS),
               *(mos(f"nod{index}", "od", "od", "vss", "vss", "nfet_01v8", 2, 4, "two diode units" if index == 1 else "")
-                for index in range(1, 3)), ""]
+                for index in range(1, 3)),
+              mos("nodoff", "od", "pd", "vss", "vss", "nfet_01v8", 1, 0.5,
+                  "in power-down the sinks would copy the leg's leakage 4.5 times, so od is held at vss"), ""]
     for sink in ("isink1", "isink2"):
         lines += [f"* {sink}: {SINK_UNITS} units on the two diode units",
                   *(mos(f"n{sink}_{index}", sink, "od", "vss", "vss", "nfet_01v8", 2, 4,

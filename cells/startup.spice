@@ -1,4 +1,4 @@
-.subckt startup vdd vss vsi nb pg
+.subckt startup vdd vss vsi nb pg vref pd
 
 * replica of nf on nb
 xmr sx nb sv vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; a tenth of nf, small so that nb carries little more than nf's gate
@@ -11,17 +11,17 @@ xmv1 sv sc vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.
 xmv2 sv sc vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * weak pull-up
-xpu1 sx vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; eight long devices hold the pull-up near 40 to 110 nA over the corners
-xpu2 pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu3 pu2 vss pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu4 pu3 vss pu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu5 pu4 vss pu5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu6 pu5 vss pu6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu7 pu6 vss pu7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xpu8 pu7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu1 sx pd pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; eight long devices hold the pull-up near 40 to 110 nA over the corners, and their gates on pd stop it in power-down
+xpu2 pu1 pd pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu3 pu2 pd pu3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu4 pu3 pd pu4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu5 pu4 pd pu5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu6 pu5 pd pu6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu7 pu6 pd pu7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpu8 pu7 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ramp kick
-xck vdd sx sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; holds the injector on while vdd ramps, because at 120 C the pair's leakage lifts nb before the core conducts
+* ramp and wake-up kick
+xck pdb sx sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; holds the injector on while vdd ramps or pd falls, because at 120 C the pair's leakage lifts nb before the core conducts
 
 * release flag
 xip sy sx vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -32,14 +32,14 @@ xmh1 sx nb sh vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 
 xmh2 sh sy sv vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * injection limit
-xkp1 kb vss kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a copy of the pull-up sets the injection limit
-xkp2 kp1 vss kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp3 kp2 vss kp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp4 kp3 vss kp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp5 kp4 vss kp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp6 kp5 vss kp6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp7 kp6 vss kp7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xkp8 kp7 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp1 kb pd kp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; a copy of the pull-up sets the injection limit
+xkp2 kp1 pd kp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp3 kp2 pd kp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp4 kp3 pd kp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp5 kp4 pd kp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp6 kp5 pd kp6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp7 kp6 pd kp7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp8 kp7 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkd kb kb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xml1 si kb vsi vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; at most 24 times the pull-up current, so a forced state cannot run the core far above its own current
 xml2 si kb vsi vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,6 +69,14 @@ xml24 si kb vsi vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 * injector
 xmi pg sx si vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* power-down
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; inverse of pd, slow enough on the kick capacitor that sx's clamp lets go first
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoffpg pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; every pg leg off; a regular-threshold device leaks far less into pg than the lvt legs take
+xoffnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; nf and the replicas off; long, so its leakage on nb stays below a picoampere when running
+xoffvr vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the output legs' leakage, up to 60 nA at ff and 120 C, a few microvolts on vref
+xoffsx sx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; injector off, and the kick capacitor discharged for the next wake-up
+
 * wire loads
 cw_sx sx vss 3f ; replica drain to injector gate
 cw_sy sy vss 2f ; flag
@@ -91,4 +99,5 @@ cw_kp4 kp4 vss 1f
 cw_kp5 kp5 vss 1f
 cw_kp6 kp6 vss 1f
 cw_kp7 kp7 vss 1f
+cw_pdb pdb vss 2f ; inverse of pd
 .ends startup
