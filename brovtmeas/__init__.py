@@ -4,7 +4,7 @@ class MeasureError(ValueError):
 
 from brovtmeas.boxtc import box_tc_ppm
 from brovtmeas.headroom import least_margin
-from brovtmeas.loops import loop_figures, loop_summary, read_run, return_ratio
+from brovtmeas.loops import describe, loop_figures, loop_summary, peaking_db, read_run, return_ratio, worst_peaking
 from brovtmeas.records import read_table, read_values
 from brovtmeas.seeds import largest_distance, op_route, settled_level
 from brovtmeas.settle import settle_time
@@ -16,12 +16,14 @@ __all__ = [
     "best_code",
     "box_tc_ppm",
     "cc_threshold",
+    "describe",
     "largest_distance",
     "least_margin",
     "loop_figures",
     "loop_summary",
     "neighbours",
     "op_route",
+    "peaking_db",
     "predict_code",
     "read_run",
     "read_table",
@@ -29,4 +31,5 @@ __all__ = [
     "return_ratio",
     "settle_time",
     "settled_level",
+    "worst_peaking",
 ]

@@ -1,4 +1,5 @@
 import re
+from collections import namedtuple
 
 from brovtmeas import MeasureError
 
@@ -11,9 +12,10 @@ BREAKS = {
     "a": "source of nf from bq",
     "b": "gates of p1 and p2 from pg",
     "c": "gates of n4 and n4c from vref",
-    "d": "gate of nf from nb",
+    "d": "every gate on nb from nb",
 }
 DRAIN, GATE, SOURCE = 0, 1, 2
+Probed = namedtuple("Probed", "text nets probes injections sensed")
 
 
 class Element:
@@ -31,9 +33,10 @@ class Element:
 
 
 class Subckt:
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, start=None):
         self.name = name
         self.ports = ports
+        self.start = start
         self.end = None
         self.elements = []
 
@@ -59,7 +62,7 @@ class Netlist:
                 if current or len(tokens) < 2:
                     raise MeasureError(f"cannot read subcircuit line {line.strip()!r}")
                 ports = [token for token in tokens[2:] if "=" not in token]
-                current = Subckt(tokens[1], ports)
+                current = Subckt(tokens[1], ports, index)
             elif word == ".ends":
                 if not current:
                     raise MeasureError(f".ends without .subckt at line {index + 1}")
@@ -240,40 +243,156 @@ def find_breaks(netlist, within=None):
     return subckt, nets, moves
 
 
-def insert_probes(text, within=None):
+def levels_of(netlist):
+    """Every subcircuit instance below the top level by instance path, as (element, subcircuit, net of each port).
+    A net is named by the highest level that holds it: (instance path of that level, its name there)."""
+    levels = {}
+
+    def walk(elements, path, ports, models):
+        for element in elements:
+            child = netlist.subckts.get(element.model) if element.name[0] == "x" else None
+            if child is None:
+                continue
+            inner = path + (element.name,)
+            if child.name in models:
+                raise MeasureError(f"subcircuit {child.name} contains itself")
+            if len(element.nodes) != len(child.ports):
+                raise MeasureError(f"{'.'.join(inner)} gives {len(element.nodes)} nodes to {child.name}, "
+                                   f"which has {len(child.ports)} ports")
+            nets = {port: ports.get(node, (path, node)) for port, node in zip(child.ports, element.nodes)}
+            levels[inner] = (element, child, nets)
+            walk(child.elements, inner, nets, models + (child.name,))
+
+    walk(netlist.top, (), {}, ())
+    return levels
+
+
+def net_of(levels, path, node):
+    return levels[path][2].get(node, (path, node)) if path else ((), node)
+
+
+def vector(path, name):
+    return ".".join(path + (name,))
+
+
+def single_level(levels, path):
+    if not path:
+        return None
+    subckt = levels[path][1]
+    count = sum(child.name == subckt.name for _, child, _ in levels.values())
+    if count != 1:
+        raise MeasureError(f"{subckt.name} holds a break or an injection but has {count} instances")
+    return subckt
+
+
+def gates_on(netlist, net):
+    """Every MOS gate on a net, at every level, as (instance path, device, GATE)."""
+    def name_net(path, mapping, node):
+        return mapping.get(node, (tuple(path), node))
+
+    found = []
+    for path, device, nodes in leaves(netlist, netlist.top, name_net):
+        if device.kind in MOS and len(nodes) == 4 and nodes[GATE] == net:
+            found.append((tuple(path), device, GATE))
+    return found
+
+
+def carriers(levels, home, net, terminals):
+    """The port that carries a break from its home level down to each terminal, by subcircuit."""
+    ports = {}
+    for path, device, _ in terminals:
+        if path[:len(home)] != home:
+            raise MeasureError(f"{device.name} lies outside {vector(home, net)}")
+        for depth in range(len(home) + 1, len(path) + 1):
+            _, child, nets = levels[path[:depth]]
+            port = one((name for name, found in nets.items() if found == (home, net)), f"port of {child.name} on {net}")
+            if ports.setdefault(child.name, port) != port:
+                raise MeasureError(f"{child.name} meets {vector(home, net)} at {port} and at {ports[child.name]}")
+    return ports
+
+
+def insert_probes(text):
+    """Tian's probe at each break and a current source on nb and on pg, in a whole bench netlist.
+    Breaks a to c lie in the core's own level. nb crosses the core's ports, so break d moves every gate
+    on nb at every level, and a level below nb's own carries the cut through a port of its own."""
     netlist = Netlist(text)
-    subckt, nets, moves = find_breaks(netlist, within)
-    used = subckt.nets() | {element.name for element in subckt.elements}
+    levels = levels_of(netlist)
+    subckt, nets, moves = find_breaks(netlist, {child.name for _, child, _ in levels.values()})
+    core = one((path for path, (_, child, _) in levels.items() if child is subckt), f"instance of {subckt.name}")
 
-    probes, lines = {}, list(netlist.lines)
-    edits = {}
-    for key, (net, terminals) in moves.items():
+    breaks = {key: (core, net, [(core, device, index) for device, index in terminals])
+              for key, (net, terminals) in moves.items()}
+    home, nb = net_of(levels, core, nets["nb"])
+    breaks["d"] = (home, nb, gates_on(netlist, (home, nb)))
+    if not {device for _, device, _ in breaks["d"][2]} >= {device for device, _ in moves["d"][1]}:
+        raise MeasureError(f"the gates on {vector(home, nb)} leave out nf")
+
+    moved, extra_nodes, extra_ports, inserted = {}, {}, {}, {}
+    probes, injections = {}, {}
+
+    def place(path, names, lines):
+        level = single_level(levels, path)
+        elements = level.elements if level else netlist.top
+        held = {name for element in elements for name in [element.name, *element.nodes]}
+        held |= set(level.ports if level else [])
+        if taken := held & set(names):
+            raise MeasureError(f"{level.name if level else 'the top level'} already holds {sorted(taken)[0]}")
+        inserted.setdefault(level.end if level else len(netlist.lines), []).extend(lines)
+
+    # current goes into the cut side and its voltage is read there, because the cut is a net of the home
+    # level and so has a known hierarchical name; tian's ratio is the same from either side
+    for key, (home, net, terminals) in sorted(breaks.items()):
         cut, source, current = f"loops_cut_{key}", f"vloops_{key}", f"iloops_{key}"
-        if used & {cut, source, current}:
-            raise MeasureError(f"{subckt.name} already holds a name of the probe at break {key}")
-        for device, index in terminals:
-            edits.setdefault(device, dict(tokens=list(device.tokens), nodes=list(device.nodes)))
-            edits[device]["nodes"][index] = cut
-        probes[key] = dict(net=net, cut=cut, source=source, current=current, devices=len(terminals))
-
-    for device, edit in edits.items():
-        tokens, position = edit["tokens"], 1
-        for node in edit["nodes"]:
-            tokens[position] = node
-            position += 1
-        lines[device.line] = " ".join(tokens)
-
-    # current goes into the cut side and its voltage is read there, because the cut net is
-    # never a port and so has a known hierarchical name; tian's ratio is the same from either side
-    inserted = []
-    for key, probe in probes.items():
-        inserted += [
+        ports = carriers(levels, home, net, terminals)
+        place(home, [cut, source, current], [
             f"* tian probe, break {key}: {BREAKS[key]}",
-            f"{probe['source']} {probe['cut']} {probe['net']} dc 0 ac 0",
-            f"{probe['current']} 0 {probe['cut']} dc 0 ac 0",
-        ]
-    lines[subckt.end:subckt.end] = inserted
-    return "\n".join(lines) + "\n", subckt.name, nets, probes
+            f"{source} {cut} {net} dc 0 ac 0",
+            f"{current} 0 {cut} dc 0 ac 0",
+        ])
+        for path, device, index in terminals:
+            moved.setdefault(device, {})[index] = cut
+
+        carried = dict(ports)
+        carried[levels[home][1].name if home else None] = net
+        for path, (element, child, _) in levels.items():
+            if child.name not in ports:
+                continue
+            if cut in child.nets():
+                raise MeasureError(f"{child.name} already holds {cut}")
+            parent = levels[path[:-1]][1].name if len(path) > 1 else None
+            node = element.nodes[child.ports.index(ports[child.name])]
+            extra_nodes.setdefault(element, {})[key] = cut if carried.get(parent) == node else node
+            extra_ports.setdefault(child, {})[key] = cut
+        probes[key] = dict(net=net, cut=cut, source=source, current=current, devices=len(terminals), where=".".join(home))
+
+    for name in ("nb", "pg"):
+        home, net = net_of(levels, core, nets[name])
+        source = f"iinject_{name}"
+        place(home, [source], [f"* injection at {name}", f"{source} 0 {net} dc 0 ac 0"])
+        injections[name] = dict(source=source, where=".".join(home), node=vector(home, net))
+    sensed = {name: vector(*net_of(levels, core, nets[name])) for name in ("vref", "nb")}
+
+    lines = list(netlist.lines)
+    for element in set(moved) | set(extra_nodes):
+        tokens = split(lines[element.line])
+        positions = [index for index, token in enumerate(tokens) if index and "=" not in token]
+        for index, node in moved.get(element, {}).items():
+            tokens[positions[index]] = node
+        after = positions[len(element.nodes)] if len(positions) > len(element.nodes) else len(tokens)
+        tokens[after:after] = [node for _, node in sorted(extra_nodes.get(element, {}).items())]
+        lines[element.line] = " ".join(tokens)
+    for level, added in extra_ports.items():
+        tokens = split(lines[level.start])
+        after = max(index for index, token in enumerate(tokens) if "=" not in token) + 1
+        tokens[after:after] = [port for _, port in sorted(added.items())]
+        lines[level.start] = " ".join(tokens)
+
+    probed = []
+    for index, line in enumerate(lines):
+        probed += inserted.pop(index, [])
+        probed.append(line)
+    probed += inserted.pop(len(lines), [])
+    return Probed("\n".join(probed) + "\n", nets, probes, injections, sensed)
 
 
 def instances(netlist):
@@ -290,13 +409,6 @@ def instances(netlist):
 
     walk(netlist.top, [], [])
     return found
-
-
-def instance_path(netlist, target):
-    paths = [path for path, model in instances(netlist) if model == target]
-    if len(paths) != 1:
-        raise MeasureError(f"expected one instance of {target} below the top level, found {len(paths)}")
-    return ".".join(paths[0])
 
 
 def local(net):
