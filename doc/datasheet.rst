@@ -162,6 +162,155 @@ passives at each of them.
 
 .. include:: tables/characteristics.rst
 
+Loop stability
+--------------
+
+The core has three feedback paths through NF in place of an amplifier: the
+base path (nb, NF's source bq, Q3, ed, SD and SA), the mirror path (pg, P1
+and P2, ea and ed, SA), and the output path (pg, out_pair, vref, the gates
+of N4 and N4c, bq), which is positive with a gain near 0.7. The loops bench
+opens each path with Tian's probe while the others stay closed, and also
+breaks nb, which every path crosses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 16 36
+
+   * - Break
+     - Net opened
+     - Terminals moved
+     - Reported
+   * - a
+     - NF's source from bq
+     - 50
+     - T(0) and gain margin
+   * - b
+     - gates of P1 and P2 from pg
+     - 76
+     - peak return ratio
+   * - c
+     - gates of N4 and N4c from vref
+     - 6
+     - peak return ratio (output_path_peak)
+   * - d
+     - nb, at every gate on it (NF and the start-up's two replicas)
+     - 52
+     - phase margin (loop_phase_margin)
+
+The terminal counts are those of the extracted core, where NF is 50
+fingers. A phase margin is read only where the return ratio T is positive
+at DC, a negative loop, and reaches unity gain. At NF's source T is below
+-1 at DC, so that break opens a positive loop above unity, the circuit with
+it open is unstable, and 180 degrees plus the phase there is no margin.
+That break gives its gain margin instead, -20 log10 |T| where T is real and
+negative, DC included. The closed loop is judged without a break as well.
+An AC current is injected at nb and then at pg, and the peaking of vref
+and of nb, the peak gain at or above 1 Hz over the gain at 1 Hz, must stay
+within 1 dB (closed_loop_peaking).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 10 10 12 12 10 10
+
+   * - Corner
+     - Temp (C)
+     - T(0) at d
+     - Unity at d (kHz)
+     - Margin at d (deg)
+     - T(0) at a
+     - Gain margin at a (dB)
+     - Peak at c
+     - Peaking (dB)
+   * - tt
+     - -20
+     - 46.77
+     - 265
+     - 87.84
+     - -1.420
+     - -3.05
+     - 0.723
+     - 0.000
+   * - tt
+     - 27
+     - 47.95
+     - 287
+     - 85.94
+     - -1.460
+     - -3.29
+     - 0.701
+     - 0.000
+   * - tt
+     - 120
+     - 28.66
+     - 299
+     - 84.02
+     - -1.523
+     - -3.65
+     - 0.674
+     - 0.000
+   * - ss_cold
+     - -20
+     - 47.06
+     - 251
+     - 88.12
+     - -1.424
+     - -3.07
+     - 0.720
+     - 0.000
+   * - ss_cold
+     - 27
+     - 47.78
+     - 274
+     - 86.16
+     - -1.464
+     - -3.31
+     - 0.698
+     - 0.000
+   * - ss_cold
+     - 120
+     - 24.89
+     - 282
+     - 84.26
+     - -1.528
+     - -3.68
+     - 0.673
+     - 0.000
+   * - ff_hot
+     - -20
+     - 46.25
+     - 276
+     - 87.67
+     - -1.416
+     - -3.02
+     - 0.727
+     - 0.000
+   * - ff_hot
+     - 27
+     - 47.67
+     - 298
+     - 85.72
+     - -1.457
+     - -3.27
+     - 0.704
+     - 0.000
+   * - ff_hot
+     - 120
+     - 31.75
+     - 318
+     - 83.59
+     - -1.542
+     - -3.76
+     - 0.669
+     - 0.000
+
+The figures are from ``signoff sim signoff/brovt.toml loops --corner C
+--samples 0`` on commit 77172f5 at each corner, on the extracted core with
+the start-up and the outlets as schematics. Break b peaked at 0.022 to
+0.265. Each of the four responses peaked at 1 Hz at every corner and
+temperature, so its peaking is 0.000 dB. The loop_phase_margin figures in
+the table above come from the CI run of commit 78909b2, which took the
+least margin over every break that reached unity, break a included.
+
 Model
 -----
 

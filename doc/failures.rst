@@ -257,3 +257,21 @@ its fingers' widths. The drawn core is unchanged (the two GDS files
 compare equal in KLayout), and on the schematic the outlet current at tt
 and 27 C is now 4.938 uA (``signoff sim signoff/brovt.toml outlets
 --corner tt --schematic``).
+
+Phase margin read at a positive loop
+------------------------------------
+
+Up to commit 0be1907 the loops bench took the least margin over every
+break whose return ratio reached unity, and the 49.3 degrees signed off at
+ss_cold and -20 C came from NF's source (break a). The return ratio there
+is -1.42 to -1.54 at DC, a positive loop above unity, so the circuit with
+that break open is unstable and 180 degrees plus its phase is no margin.
+Breaks b and c never reach unity, so the figure rested on the nb loop, and
+break d had left the start-up's replicas on nb. The margin is now read only
+at breaks that are negative at DC, break d moves every gate on nb, and
+break a reports T(0) and its gain margin. The least margin became 83.6
+degrees (ff_hot, 120 C), and the peaking of vref and nb for currents
+injected at nb and at pg is 0.000 dB at every corner and temperature
+(``signoff sim signoff/brovt.toml loops`` on commit 77172f5, extracted
+core). CB and the replica were sized on the old
+figure (section "Loop margin taken by the gate load on nb").

@@ -88,12 +88,12 @@ Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd o
 | headroom | operating point, V_DS against V_dsat of one device of every saturated group, found by connectivity, the device that sets the least margin, and the V_SD of SA and SD and V_DS of their sinks | headroom, headroom_corners |
 | tracking | vref and the constant-current threshold (100 nA times W/L at V_DS of 0.1 V) of the N6 unit, at the corner and at tt with the corner's vdd | process_tracking |
 | outlets | deck, operating point, a temperature sweep, and each outlet's pin from 0.3 V to vdd by its load's supply | outlet_current |
-| loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz | loop_phase_margin, output_path_peak |
+| loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz, then an AC current injected at nb and at pg from 1 Hz to 10 GHz with every loop closed | loop_phase_margin, output_path_peak, closed_loop_peaking |
 | noise | deck, .noise at vref with the sparse solver, density at 100 Hz, 1 kHz, 10 kHz and 100 kHz | noise_10khz |
 | model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; mismatch runs of the blocks, the model at every code, and the noise at 10 kHz by group of devices | model_agreement |
 | seeds | a supply ramp for the running vref, then operating points seeded from the high state, vref at 0 and 1.2 V and nb at vss and vdd, at codes 0, 16 and 31 | seeded_solutions |
 
-The start-up settling time is measured against the running vref from a DC solution at the same corner, temperature and sample. That value must lie within 0.5 to 1.1 V, and a record that never reaches it fails the bench. The loops bench finds NF, P1, P2, N4 and N4c by connectivity, so it also runs on an extracted core, and breaks the core at NF's source, at the gates of P1 and P2, at the gates of N4 and N4c, and at NF's gate. Its margin is the least over the breaks whose return ratio reaches unity gain, and the other breaks report their peak return ratio instead. The measurements that the project writes (box TC, settling, trim choice, headroom margin, constant-current threshold, loop margins, seeded distance, the loop breaks and device roles in a netlist and the readers of ngspice output) are in the package brovtmeas, with tests in tests/.
+The start-up settling time is measured against the running vref from a DC solution at the same corner, temperature and sample. That value must lie within 0.5 to 1.1 V, and a record that never reaches it fails the bench. The loops bench finds NF, P1, P2, N4 and N4c by connectivity, so it also runs on an extracted core, and breaks the core at NF's source (a), at the gates of P1 and P2 (b), at the gates of N4 and N4c (c), and at nb (d). Break d moves every gate on nb to the cut at every level, the start-up's two replicas with NF's 50 fingers, and a level below the one that holds nb takes the cut through a port added for the run, so nothing is assumed of the start-up's ports or device names. The phase margin is the least over the breaks whose return ratio reaches unity gain and is positive at DC (a negative loop). At NF's source the return ratio is -1.42 to -1.54 at DC, a positive loop above unity, so the circuit with that break open is unstable. That break prints T(0) and its gain margin (-20 log10 |T| where T is real and negative, DC included) and no phase margin, and a break that never reaches unity prints its peak return ratio. The closed loop is also judged without a break, by the peaking of vref and of nb for an AC current injected at nb and then at pg (closed_loop_peaking, the peak gain at or above 1 Hz over the gain at 1 Hz). On the extracted core (`signoff sim signoff/brovt.toml loops --corner C --samples 0` on commit 77172f5 at tt, ss_cold and ff_hot) break d gave T(0) of 24.9 to 48.0, unity at 251 to 318 kHz and a phase margin of 83.6 to 88.1 degrees, the least at ff_hot and 120 C. Break a gave T(0) of -1.416 to -1.542 and a gain margin of -3.02 to -3.76 dB, breaks b and c peaked at 0.022 to 0.265 and 0.669 to 0.727, and all four responses showed 0.000 dB of peaking at every corner and temperature. The measurements that the project writes (box TC, settling, trim choice, headroom margin, constant-current threshold, loop margins and closed-loop peaking, seeded distance, the loop breaks and device roles in a netlist and the readers of ngspice output) are in the package brovtmeas, with tests in tests/.
 
 ## Model
 
