@@ -65,7 +65,7 @@ codes: $(VENV)/.done netlists layout
 	signoff sim tools/codes.toml codes --samples 0
 	$(PYTHON) -m tools.codes_table build/signoff/codes.sim.codes build/model
 
-# datasheet plots, outside CI; PLOTS picks some of them (tempco trim psrr startup codes outlets)
+# datasheet plots, outside CI; PLOTS picks some of them (tempco trim psrr startup codes outlets powerdown)
 RUN_DIR := build/signoff/brovt
 CODES := build/model/codes.csv
 COMMIT = $(shell git rev-parse --short HEAD)

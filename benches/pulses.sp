@@ -16,6 +16,6 @@ alterparam pd_middle=1
 alterparam pd_edge=10u
 reset
 tran 20n 80u
-wrdata wakeup.txt v(vref) i(vsi) v(pd)
+wrdata wakeup.txt v(vref) i(vsi) v(pd) i(vdd)
 .endc
 .end

@@ -13,7 +13,7 @@ log = (folder / "run.log").read_text(errors="replace")
 if fallback := FALLBACK.search(log):
     raise MeasureError(f"run.log: {fallback.group(0)}")
 final = read_values(log, required=["final_v"])["final_v"]
-table = read_table(folder / "wakeup.txt", ["vref", "isi", "pd"])
+table = read_table(folder / "wakeup.txt", ["vref", "isi", "pd", "idd"])
 times, vref, injected = table["x"], table["vref"], table["isi"]
 
 # times from pd's last fall through half the supply

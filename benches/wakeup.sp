@@ -16,6 +16,6 @@ alterparam pd_start=1
 alterparam pd_edge=100u
 reset
 tran 20n 200u
-wrdata wakeup.txt v(vref) i(vsi) v(pd)
+wrdata wakeup.txt v(vref) i(vsi) v(pd) i(vdd)
 .endc
 .end

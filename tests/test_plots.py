@@ -107,9 +107,18 @@ def test_code_curves_reject_mixed_sources_and_missing_temperature(tmp_path):
 def test_run_names(name, expected):
     parsed = run_name(name)
     assert (parsed["corner"], parsed["code"], parsed["temp"], parsed["sample"]) == expected
+    assert parsed["width"] is None
 
 
-@pytest.mark.parametrize("name", ["tt_temp_x", "ss_cold_sample_", "TT", "tt-temp-27"])
+@pytest.mark.parametrize("name, width, temp", [("ss_cold_pd_width_1e-05_temp_-20", 1e-5, -20.0),
+                                               ("ff_hot_pd_width_1e-07_temp_120.0", 1e-7, 120.0)])
+def test_run_names_with_a_pulse_width(name, width, temp):
+    parsed = run_name(name)
+    assert (parsed["corner"], parsed["width"], parsed["temp"]) == (name.split("_pd")[0], width, temp)
+
+
+@pytest.mark.parametrize("name", ["tt_temp_x", "ss_cold_sample_", "TT", "tt-temp-27", "tt_pd_width_x_temp_27",
+                                  "tt_pd_width__temp_27"])
 def test_run_names_reject_garbled(name):
     with pytest.raises(MeasureError):
         run_name(name)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from brovtmeas import MeasureError
-from brovtmeas.settle import settle_time
+from brovtmeas.settle import last_fall, settle_time
 
 TAU = 200e-9
 STEP = 1e-9
@@ -104,3 +104,46 @@ def test_rejects_bad_records():
     values[50] = np.nan
     with pytest.raises(MeasureError):
         settle_time(TIMES, values, 0.86)
+
+
+def pd_cycle(rise, fall, level=1.8, edge=1e-9):
+    """pd high from rise to fall with linear edges, sampled every nanosecond."""
+    up = np.clip((TIMES - rise) / edge, 0.0, 1.0)
+    down = np.clip((TIMES - fall) / edge, 0.0, 1.0)
+    return level * (up - down)
+
+
+def test_last_fall_finds_the_release():
+    # half-way down the 1 ns falling edge that starts at 3 us
+    assert last_fall(TIMES, pd_cycle(1e-6, 3e-6), 0.9) == pytest.approx(3e-6 + 0.5e-9, abs=1e-12)
+
+
+def test_last_fall_takes_the_later_of_two_pulses():
+    pulses = pd_cycle(0.5e-6, 1e-6) + pd_cycle(2e-6, 4e-6)
+
+    assert last_fall(TIMES, pulses, 0.9) == pytest.approx(4e-6 + 0.5e-9, abs=1e-12)
+
+
+def test_last_fall_ignores_a_rising_edge():
+    # a record that only rises through the level has no release in it
+    rising = pd_cycle(1e-6, 10.0)
+    with pytest.raises(MeasureError, match="above"):
+        last_fall(TIMES, rising, 0.9)
+    with pytest.raises(MeasureError, match="never falls"):
+        last_fall(TIMES, np.zeros_like(TIMES), 0.9)
+
+
+def test_wakeup_from_the_release():
+    # vref settles with tau from the release at 2 us, measured from pd's fall, not from the record's start
+    final = 0.72
+    vref = exponential(0.0, final, delay=2e-6 + 0.5e-9)
+    released = last_fall(TIMES, pd_cycle(0.0, 2e-6), 0.9)
+
+    assert settle_time(TIMES, vref, final, start=released) == pytest.approx(TAU * math.log(100.0), abs=STEP)
+
+
+@pytest.mark.parametrize("times, values", [([0.0], [0.0]), ([0.0, 1.0, 2.0], [1.8, float("nan"), 0.0]),
+                                           ([0.0, 2.0, 1.0], [1.8, 1.8, 0.0]), ([0.0, 1.0], [1.8])])
+def test_last_fall_refuses_garbled_records(times, values):
+    with pytest.raises(MeasureError):
+        last_fall(times, values, 0.9)

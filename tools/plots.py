@@ -17,13 +17,14 @@ CODE_TEMPS = (-20.0, 27.0, 120.0)
 CODES_HEADER = ["corner", "code", "temp_c", "vref_v", "source"]
 SOURCES = ("model", "schematic", "extracted")
 RUN_NAME = re.compile(
-    r"(?P<corner>[a-z]+(?:_[a-z]+)*?)(?:_code_(?P<code>\d+))?"
+    r"(?P<corner>[a-z]+(?:_[a-z]+)*?)(?:_code_(?P<code>\d+))?(?:_pd_width_(?P<width>\d+(?:\.\d+)?(?:e-?\d+)?))?"
     r"(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?(?:_sample_(?P<sample>\d+))?"
 )
 EXTRACTED = re.compile(r"^\* core, extracted by ", re.M)
 SCHEMATIC = re.compile(r"^\.subckt ptat_core ", re.M | re.I)
 PIN_LOW = 0.3
 WIDTH, HEIGHT, DPI = 6.4, 4.2, 100
+PD_CYCLE = 1e-5
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 
 
@@ -32,13 +33,14 @@ COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 def run_name(name):
     match = RUN_NAME.fullmatch(name)
     if not match:
-        raise MeasureError(f"run folder {name!r} is not CORNER[_code_N][_temp_T][_sample_N]")
-    if re.search(r"(^|_)(code|temp|sample)(_|$)", match.group("corner")):
+        raise MeasureError(f"run folder {name!r} is not CORNER[_code_N][_pd_width_W][_temp_T][_sample_N]")
+    if re.search(r"(^|_)(code|pd|width|temp|sample)(_|$)", match.group("corner")):
         raise MeasureError(f"run folder {name!r} has a garbled code, temperature or sample")
-    code, temp, sample = match.group("code", "temp", "sample")
+    code, width, temp, sample = match.group("code", "width", "temp", "sample")
     return {
         "corner": match.group("corner"),
         "code": int(code) if code else None,
+        "width": float(width) if width else None,
         "temp": float(temp) if temp else None,
         "sample": int(sample) if sample else None,
     }
@@ -234,6 +236,17 @@ def outlets_data(spec):
     return curves, one_kind(paths.values())
 
 
+def powerdown_data(spec):
+    runs = bench_runs(spec, "pulses")
+    curves, used = {}, []
+    for corner in CORNERS:
+        for temp in (-20.0, 120.0):
+            path = only_run(runs, "pulses", corner, code=None, width=PD_CYCLE, temp=temp, sample=None)
+            curves[(corner, temp)] = read_table(path / "wakeup.txt", ["vref", "isi", "pd", "idd"])
+            used.append(path)
+    return curves, one_kind(used)
+
+
 def codes_data(path):
     return code_curves(read_codes(path))
 
@@ -315,6 +328,19 @@ def draw_startup(data, footer, path):
     finish(figure_, footer, path)
 
 
+def draw_powerdown(data, footer, path):
+    curves, _ = data
+    figure_, (upper, lower) = figure(2, 1, sharex=True)
+    for (corner, temp), table in curves.items():
+        style = "-" if temp < 27 else "--"
+        upper.plot(table["x"] * 1e6, table["vref"], style, color=COLOURS[corner], linewidth=0.9, label=f"{corner}, {temp:g} C")
+        lower.semilogy(table["x"] * 1e6, np.maximum(-table["idd"], 1e-12) * 1e6, style, color=COLOURS[corner], linewidth=0.9)
+    upper.set(ylabel="vref (V)", title=f"pd pulse of {PD_CYCLE * 1e6:g} us while running")
+    lower.set(xlabel="time (us)", ylabel="supply current (uA)")
+    upper.legend(fontsize=6, ncol=2)
+    finish(figure_, footer, path)
+
+
 def draw_codes(data, footer, path):
     curves, _ = data
     figure_, axes = figure()
@@ -347,6 +373,7 @@ PLOTS = {
     "startup": (startup_data, draw_startup),
     "codes": (codes_data, draw_codes),
     "outlets": (outlets_data, draw_outlets),
+    "powerdown": (powerdown_data, draw_powerdown),
 }
 
 
