@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
 FLAT = (CASES / "loops_flat_core.spice").read_text()
 LEVELS = (CASES / "loops_levels.spice").read_text()
-TOP = "xdut vdd 0 vsi vref t0 t1 t2 t3 t4 i1 i2 brovt\nvsi vsi 0 0\ncload vref 0 1p\n"
+TOP = "xdut vdd 0 vsi vref t0 t1 t2 t3 t4 i1 i2 0 brovt\nvsi vsi 0 0\ncload vref 0 1p\n"
 BENCH = "xdut vdd 0 vsi vref t0 t1 t2 t3 t4 i1 i2 0 brovt\nvsi vsi 0 0\ncload vref 0 1p\n"
 
 
