@@ -1,6 +1,6 @@
 # brovt
 
-brovt is a resistorless, amplifier-free voltage reference for the bias and monitor block of an optical-link transceiver, built on the SKY130 open PDK. Its output vref sits near the zero-kelvin extrapolated threshold of nfet_01v8, so it also serves as an on-chip process monitor. Two pnp_05v5 devices at a 1:8 emitter ratio place V_T ln 8 across an nfet_01v8 in deep triode (N4), which sets a PTAT current. A multiple m of that current feeds the diode-connected nfet_01v8 N6, whose gate voltage is vref: the threshold plus a PTAT overdrive that cancels the threshold's negative slope. Five static pins trim m, and two sinks of about 5 uA carry copies of the core current to the laser driver and the receiver.
+brovt is a resistorless, amplifier-free voltage reference for the bias and monitor block of an optical-link transceiver, built on the SKY130 open PDK. Its output vref sits near the zero-kelvin extrapolated threshold of nfet_01v8, so it also serves as an on-chip process monitor. Two pnp_05v5 devices at a 1:8 emitter ratio place V_T ln 8 across an nfet_01v8 in deep triode (N4), which sets a PTAT current. A multiple m of that current feeds the diode-connected nfet_01v8 N6, whose gate voltage is vref: the threshold plus a PTAT overdrive that cancels the threshold's negative slope. Five static pins trim m, and two sinks of about 5 uA carry copies of the core current to the laser driver and the receiver. A power-down pin pd turns the whole reference off and wakes it again without a supply ramp.
 
 Every block is transistors from the PDK. The core (ptat_core and out_pair) is drawn, and every row of the specification is simulated on its extraction, with the start-up and the outlets as schematics. A Python model (model/) rebuilds vref(T) from the derivation with constants from block simulations of the same netlist, and doc/datasheet.rst is the reference manual, with the two-temperature trim procedure. brovt has no logic, since the trim code arrives on five static pins, so it has no RTL, flow or logic fault, and signoff prints logic as not applicable.
 
@@ -9,10 +9,12 @@ Every block is transistors from the PDK. The core (ptat_core and out_pair) is dr
                        │              │              │               │
   trim[4:0] ──►  ┌──────────┐  pg  ┌───────────┐  pg ┌─────────┐    ┌─────────┐
                  │ out_pair ◄──────┤ ptat_core ├─────► outlets ├──► isink1, isink2
-        vref ◄───┤          ├──────►           │     └─────────┘    │ startup │
-                 └──────────┘ vref └──┬────▲───┘                    └──┬───┬──┘
-                                      │    └──────── pg (inject) ──────┘   │
-                                      └───────────── nb (sense) ───────────┘
+        vref ◄─┬─┤          ├──────►           │     └────▲────┘    │ startup │
+               │ └──────────┘ vref └──┬────▲───┘          │         └┬─┬──┬─▲─┘
+               │                      │    └──── pg (inject, hold) ───┘ │  │ │
+               │                      └───────── nb (sense, hold) ──────┘  │ │
+               └──────────────────────────────── vref (hold) ──────────────┘ │
+                                             pd ───────────┴─────────────────┘
 ```
 
 ## Results
@@ -57,6 +59,7 @@ The rows are the specification's, as locked, and the project's own: outlet_curre
 | vref | output | 0.72 to 0.75 V at mid-scale over the corners, 0.66 to 0.80 V at codes 0 and 31 at -20 and 120 C | drives gates only, 1 pF load; overshoots to at most 0.94 V during start-up on the schematic and 0.93 V on the extracted core, over the corners, samples and end codes |
 | trim0 to trim4 | static input | vss or vdd | code 10000 is mid-scale |
 | isink1, isink2 | current sink | 3 to 7 uA over -20 to 120 C, 4.94 uA at tt and 27 C on the extracted core | each into a diode-connected pfet_01v8 load |
+| pd | static or switched input | vss or vdd | at vdd the reference is off; drives gates only and must never float |
 
 ## Blocks
 
@@ -66,16 +69,16 @@ Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets ar
 |---|---|
 | ptat_core | PF (50 units, a plain diode) and NF (400 um by 1 um), the emitter legs P1 and P2 (75 units each), Q2 and the eight emitters of Q3, N4 and N4c (three nfet_01v8 units of 5 um by 3 um in series each), the sensing pair SA and SD as self-cascodes in wells of their own, their self-cascode sinks (three units a side, each taking the current of 4.5 pg units), and the MIM capacitor CB (8 um by 8 um) on nb |
 | out_pair | 85 base units and binary legs of 1, 2, 4, 8 and 16 units, each cascoded and steered into N6 (three resistor units in series) or into vss by the trim pins through inverters, and the cascode bias (a diode unit over a diode copy of the cascodes) |
-| outlets | a 50-unit leg into two nfet_01v8 diode units, mirrored to 9 units per sink |
-| startup | an injector on pg in series with a current limit set by a copy of the pull-up, released once a replica of NF on nb takes the pull-up, with a copy of the core current in series with the replica, a hysteresis replica, and a MIM capacitor that holds the injector on while vdd ramps |
+| outlets | a 50-unit leg into two nfet_01v8 diode units, mirrored to 9 units per sink, and a clamp that holds the diode node at vss in power-down |
+| startup | an injector on pg in series with a current limit set by a copy of the pull-up, released once a replica of NF on nb takes the pull-up, with a copy of the core current in series with the replica, a hysteresis replica, and a MIM capacitor from the inverse of pd that holds the injector on while vdd ramps or pd falls; the power-down switches that pull pg to vdd and nb, vref and the injector's gate to vss, with the pull-up stacks' gates on pd |
 | core | ptat_core and out_pair, the drawn cell |
-| brovt | core, startup and outlets |
+| brovt | core, startup and outlets; ports vdd vss vsi vref trim0 to trim4 isink1 isink2 pd |
 
 The drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold, so every pg leg of the schematic, the outlets and the start-up's copy of the core current are typed out in fingers of two units as well, with an odd unit in a finger of its own as drawn (design failures, section "Schematic mirror units narrower than the drawn fingers").
 
 ## Testbenches
 
-Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd or vss, ties vsi to vss through a 0 V source that meters it, and sinks each outlet into a diode-connected pfet_01v8 fed from its own source. The code is a parameter of the fixture (16 unless a row sets it). The command benches (trim, headroom, tracking, loops, seeds, model) hold the trim pins on sources equal to vdd or vss, so that one ngspice process can step the code, and they read the netlist that signoff hands them, so they run on the extracted core as on the schematic. A bench fails when an operating point needs more than dynamic gmin stepping.
+Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd or vss, ties vsi to vss through a 0 V source that meters it, sinks each outlet into a diode-connected pfet_01v8 fed from its own source, and drives pd through 1 kOhm from a source with 1 ns edges, held at vss unless the bench is one of power-down. The code is a parameter of the fixture (16 unless a row sets it). The command benches (trim, headroom, tracking, loops, seeds, model) hold the trim pins on sources equal to vdd or vss, so that one ngspice process can step the code, and they read the netlist that signoff hands them, so they run on the extracted core as on the schematic. A bench fails when an operating point needs more than dynamic gmin stepping.
 
 | Bench | Kind | Rows |
 |---|---|---|
@@ -91,9 +94,13 @@ Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd o
 | loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz, then an AC current injected at nb and at pg from 1 Hz to 10 GHz with every loop closed | loop_phase_margin, output_path_peak, closed_loop_peaking |
 | noise | deck, .noise at vref with the sparse solver, density at 100 Hz, 1 kHz, 10 kHz and 100 kHz | noise_10khz |
 | model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; mismatch runs of the blocks, the model at every code, and the noise at 10 kHz by group of devices | model_agreement |
-| seeds | a supply ramp for the running vref, then operating points seeded from the high state, vref at 0 and 1.2 V and nb at vss and vdd, at codes 0, 16 and 31 | seeded_solutions |
+| seeds | a supply ramp for the running vref, then operating points seeded from the high state, vref at 0 and 1.2 V, nb at vss and vdd, and the power-down state (pg at vdd, nb, vref, the outlets' diode node and the injector's gate at vss) with pd at vss, at codes 0, 16 and 31 | seeded_solutions |
+| pd | deck, operating point with pd at vdd: supply current, vref and each outlet's current | pd_current, pd_current_stretch, pd_vref, pd_outlet |
+| wakeup | deck, the running vref from a DC solution with pd at vss, then from the power-down DC solution 100 us more with pd at vdd, pd falling, and 100 us of record, with the peak of vref and the injection | wakeup_time, wakeup_mismatch |
+| pulses | deck, the running vref, then a pd pulse of 100 ns, 1 us or 10 us and 70 us of record after it | pd_pulses |
+| pdramp | deck, the power-down DC solution, then a 0 to vdd ramp in 10 us with pd following vdd, supply current and injection averaged from 95 to 100 us | pd_ramp |
 
-The start-up settling time is measured against the running vref from a DC solution at the same corner, temperature and sample. That value must lie within 0.5 to 1.1 V, and a record that never reaches it fails the bench. The loops bench finds NF, P1, P2, N4 and N4c by connectivity, so it also runs on an extracted core, and breaks the core at NF's source (a), at the gates of P1 and P2 (b), at the gates of N4 and N4c (c), and at nb (d). Break d moves every gate on nb to the cut at every level, the start-up's two replicas with NF's 50 fingers, and a level below the one that holds nb takes the cut through a port added for the run, so nothing is assumed of the start-up's ports or device names. The phase margin is the least over the breaks whose return ratio reaches unity gain and is positive at DC (a negative loop). At NF's source the return ratio is -1.42 to -1.54 at DC, a positive loop above unity, so the circuit with that break open is unstable. That break prints T(0) and its gain margin (-20 log10 |T| where T is real and negative, DC included) and no phase margin, and a break that never reaches unity prints its peak return ratio. The closed loop is also judged without a break, by the peaking of vref and of nb for an AC current injected at nb and then at pg (closed_loop_peaking, the peak gain at or above 1 Hz over the gain at 1 Hz). On the extracted core (`signoff sim signoff/brovt.toml loops --corner C --samples 0` on commit 77172f5 at tt, ss_cold and ff_hot) break d gave T(0) of 24.9 to 48.0, unity at 251 to 318 kHz and a phase margin of 83.6 to 88.1 degrees, the least at ff_hot and 120 C. Break a gave T(0) of -1.416 to -1.542 and a gain margin of -3.02 to -3.76 dB, breaks b and c peaked at 0.022 to 0.265 and 0.669 to 0.727, and all four responses showed 0.000 dB of peaking at every corner and temperature. The measurements that the project writes (box TC, settling, trim choice, headroom margin, constant-current threshold, loop margins and closed-loop peaking, seeded distance, the loop breaks and device roles in a netlist and the readers of ngspice output) are in the package brovtmeas, with tests in tests/.
+The start-up settling time is measured against the running vref from a DC solution at the same corner, temperature and sample. That value must lie within 0.5 to 1.1 V, and a record that never reaches it fails the bench. The wake-up and pulse benches measure the same last entry into 1% from pd's last fall through half the supply. Their transients integrate with gear, because trapezoidal steps rang at the injector's return after pd's edge (120 nA peak to peak at ff and -20 C, where the mean is a few picoamperes). The loops bench finds NF, P1, P2, N4 and N4c by connectivity, so it also runs on an extracted core, and breaks the core at NF's source (a), at the gates of P1 and P2 (b), at the gates of N4 and N4c (c), and at nb (d). Break d moves every gate on nb to the cut at every level, the start-up's two replicas with NF's 50 fingers, and a level below the one that holds nb takes the cut through a port added for the run, so nothing is assumed of the start-up's ports or device names. The phase margin is the least over the breaks whose return ratio reaches unity gain and is positive at DC (a negative loop). At NF's source the return ratio is -1.42 to -1.54 at DC, a positive loop above unity, so the circuit with that break open is unstable. That break prints T(0) and its gain margin (-20 log10 |T| where T is real and negative, DC included) and no phase margin, and a break that never reaches unity prints its peak return ratio. The closed loop is also judged without a break, by the peaking of vref and of nb for an AC current injected at nb and then at pg (closed_loop_peaking, the peak gain at or above 1 Hz over the gain at 1 Hz). On the extracted core (`signoff sim signoff/brovt.toml loops --corner C --samples 0` on commit 77172f5 at tt, ss_cold and ff_hot) break d gave T(0) of 24.9 to 48.0, unity at 251 to 318 kHz and a phase margin of 83.6 to 88.1 degrees, the least at ff_hot and 120 C. Break a gave T(0) of -1.416 to -1.542 and a gain margin of -3.02 to -3.76 dB, breaks b and c peaked at 0.022 to 0.265 and 0.669 to 0.727, and all four responses showed 0.000 dB of peaking at every corner and temperature. The measurements that the project writes (box TC, settling, trim choice, headroom margin, constant-current threshold, loop margins and closed-loop peaking, seeded distance, the loop breaks and device roles in a netlist and the readers of ngspice output) are in the package brovtmeas, with tests in tests/.
 
 ## Model
 
@@ -170,6 +177,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 | Fault | Slip | Must fail |
 |---|---|---|
 | tests/faults/outlet_one_diode_unit.patch | the outlets' reference diode typed out with one unit | outlet_current |
+| tests/faults/outlet_clamp_gate_on_vss.patch | the outlets' power-down clamp typed with its gate on vss, so the sinks copy the reference leg's leakage in power-down | pd_outlet |
 | tests/faults/n4_one_unit_short.patch | N4 typed out with two units in series, so K4/K6 is 1.5 | model_agreement |
 | tests/faults/centre_pnp_swapped.patch | the centre PNP's base and emitter straps swapped in the layout | lvs |
 
