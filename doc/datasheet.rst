@@ -92,6 +92,11 @@ The ranges are from the CI run of commit 78909b2 on the extracted core.
      - 3.91 to 6.54 uA over -20 to 120 C at the three corners, 4.94 uA at tt
        and 27 C
      - each into a diode-connected pfet_01v8 load in the testbenches
+   * - pd
+     - static or switched input
+     - vss or vdd
+     - at vdd the reference is off (see Power-down and wake-up). It drives
+       gates only and must never float.
 
 Operating conditions
 --------------------
@@ -125,6 +130,10 @@ Operating conditions
        current limit sit on that pin.
    * - Trim pins
      - Static at vss or vdd. The testbenches drive them through 1 kOhm.
+   * - pd
+     - vss to run, vdd for power-down. The testbenches drive it through
+       1 kOhm with 1 ns edges and hold it at vss unless they test
+       power-down.
 
 Electrical characteristics
 --------------------------
@@ -536,6 +545,115 @@ Times count from the start of the ramp. The start-up time is the last entry
 of vref into a band of 1 % about its DC value at the same corner,
 temperature, sample and code.
 
+Power-down and wake-up
+----------------------
+
+pd at vdd turns the reference off, and pd at vss lets it run. pd drives
+gates only, through an inverter and the power-down switches, and must never
+float. In power-down the start-up block pulls pg to vdd, which turns off
+every pg leg (PF, P1, P2, the output legs, the cascode and sink bias, the
+outlets and the start-up's own copy of the core current), and pulls nb,
+vref and the injector's gate to vss. The gates of the weak pull-up and of
+its copy in the injection limit sit on pd, so neither carries current. The
+outlets block holds its diode node at vss, since the pg legs still leak at
+120 C and each sink would otherwise copy the reference leg's leakage 4.5
+times. ea, ed, bq and bc are left to float, because a clamp there would
+carry NF's leakage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Switch
+     - Size
+     - Reason
+   * - pg to vdd
+     - pfet_01v8, 1 um by 0.5 um, gate on the inverse of pd
+     - a regular-threshold device leaks far less into pg than the lvt legs
+       take when running
+   * - nb to vss
+     - nfet_01v8, 0.42 um by 1 um
+     - long, so its leakage into nb stays far below the sinks' current
+   * - vref to vss
+     - nfet_01v8, 1 um by 0.5 um
+     - sinks the output legs' leakage at ff and 120 C with tens of
+       microvolts on vref
+   * - injector gate to vss
+     - nfet_01v8, 0.42 um by 1 um
+     - holds the injector off and empties the kick capacitor
+   * - outlets' diode node to vss
+     - nfet_01v8, 1 um by 0.5 um
+     - holds both sinks off
+   * - inverse of pd
+     - pfet_01v8 1 um by 0.5 um over nfet_01v8 0.42 um by 0.5 um
+     - slow on the kick capacitor, so the injector's clamp lets go first
+
+The kick capacitor that holds the injector on during a supply ramp hangs
+from the inverse of pd. That node rises with vdd when pd is at vss, and
+rises again when pd falls, so the injector fires at wake-up as at power-up
+and the replica on nb releases it once the core conducts. With pd held at
+vdd through a supply ramp the inverse stays at vss and nothing fires.
+
+The figures below come from the CI run of commit CIRUN on the extracted core,
+with the start-up and the outlets as schematics, each the worst at that
+corner. Both outlet loads were connected, and pd was driven through 1 kOhm
+with 1 ns edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - supply current in power-down, -20, 27 and 120 C (nA)
+     - PDI_TT
+     - PDI_SS
+     - PDI_FF
+   * - vref in power-down (mV)
+     - PDV_TT
+     - PDV_SS
+     - PDV_FF
+   * - each outlet's current in power-down (nA)
+     - PDO_TT
+     - PDO_SS
+     - PDO_FF
+   * - wake-up time, codes 0, 16 and 31 and 4 samples, -20 and 120 C (us)
+     - WK_TT
+     - WK_SS
+     - WK_FF
+   * - peak of vref after pd falls (V)
+     - PK_TT
+     - PK_SS
+     - PK_FF
+   * - recovery after a pd pulse of 100 ns, 1 us or 10 us (us)
+     - PU_TT
+     - PU_SS
+     - PU_FF
+   * - supply current and injection 100 us after a ramp with pd at vdd,
+       above their power-down values (nA)
+     - PR_TT
+     - PR_SS
+     - PR_FF
+
+The wake-up time runs from pd's fall through half the supply, after 100 us
+in power-down from the power-down DC solution, to the last entry of vref
+into 1 % of its running value at the same corner, temperature, sample and
+code. The power-down supply current is the output legs' and the outlet
+leg's leakage with pg at vdd, which rises steeply at 120 C and sets the
+floor of the figure. After a supply ramp with pd at vdd the floating nodes
+are still charging at 100 us, so the supply current there stands a fraction
+of a nanoampere above its DC power-down value, and pd_ramp holds that
+excess to 1 nA.
+
+.. image:: powerdown.png
+   :alt: vref and supply current through a pd pulse
+
+vref and the supply current through a pd pulse of 10 us while running, at
+-20 C (solid) and 120 C (dashed) at the three corners (pulses bench, CI run
+of commit CIRUN, extracted core).
+
 Trim
 ----
 
@@ -657,7 +775,8 @@ A deck instantiates brovt from cells/brovt.spice and includes its blocks.
    * - File
      - Contents
    * - cells/brovt.spice
-     - brovt (core, startup and outlets, with the wire loads of pg and nb)
+     - brovt (core, startup and outlets, with the wire loads of pg and nb),
+       ports vdd vss vsi vref trim0 to trim4 isink1 isink2 pd
    * - cells/core.spice
      - core, the drawn cell (ptat_core and out_pair)
    * - cells/ptat_core.spice, cells/out_pair.spice
@@ -713,7 +832,7 @@ A minimal deck, run from the project root, with $PDK_ROOT written out:
     .include cells/outlets.spice
 
     vdd vdd 0 1.8
-    xref vdd 0 0 vref 0 0 0 0 vdd isink1 isink2 brovt
+    xref vdd 0 0 vref 0 0 0 0 vdd isink1 isink2 0 brovt
     cload vref 0 1p
 
     vload1 load1 0 1.8
@@ -729,11 +848,11 @@ A minimal deck, run from the project root, with $PDK_ROOT written out:
     .endc
     .end
 
-The pins follow the order vdd vss vsi vref trim0 to trim4 isink1 isink2, so
-this deck sets code 10000. Run with ngspice 45 on the schematic core of
-commit a2e67fc, it gave vref of 0.7339 V and 4.94 uA in each outlet at
-27 C, and a box of 16.26 ppm/C from -20 to 120 C (the temperature sweep's
-29 points taken through the project's box TC measure).
+The pins follow the order vdd vss vsi vref trim0 to trim4 isink1 isink2 pd,
+so this deck sets code 10000 with pd at vss. Run with ngspice 45 on the
+schematic of commit 2b22131, it gave vref of 0.7339 V and 4.94 uA in each
+outlet at 27 C, and a box of 16.13 ppm/C from -20 to 120 C (the
+temperature sweep's 29 points taken through the project's box TC measure).
 
 Figures
 -------
