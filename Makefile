@@ -7,7 +7,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops
+TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops pd wakeup pulses pdramp
 
 .PHONY: all sim crossings codes plots tables test unit netlists layout signoff clean
 

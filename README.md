@@ -163,7 +163,7 @@ The project needs the `signoff` command of this machine, which judges every row 
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs every bench but tracking (which compares ss and ff with tt) at tt without mismatch, and prints the typical table |
+| `make sim` | runs every bench but tracking (which compares ss and ff with tt), noise, model and seeds at tt without mismatch, and prints the typical table |
 | `make layout` | draws the core into build/layout/core.gds |
 | `make test` | draws the core, runs the unit tests and `signoff run` on every configuration in signoff/, and prints each bench's run time, the trim codes chosen per corner, the model's spread and codes against the trim bench's samples, and the open items |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
