@@ -357,3 +357,128 @@ README's results table gives the schematic beside them.
        0.7460 V with high passives. The rest comes from how series
        resistance acts on a triode device against a saturated one.
      - the crossings record, tc_trimmed
+
+Review of the signed-off core
+-----------------------------
+
+The core as drawn and extracted, with every row met and SIGNOFF PASS, was
+reviewed in three parts: the layout and its extraction, read from the GDS
+and the Magic netlist; the model, rebuilt from the model bench's block
+sweeps and rerun with its constants changed; and the loops and the
+start-up, rerun on the extracted netlist. The table gives each case, the
+fix that is now in the design or the work that carries it, and what covers
+it. Cases D6 to D10 are open and are carried by the drawing of the whole
+reference (brovt architecture, section "The whole reference drawn"), and
+D11 by the sizing of the sensing pair for the process monitor (section
+"Sensing pair for the process monitor"). Each stays in the open items until
+it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The least loop margin, 49.3 degrees at ss_cold and -20 C, was read
+       at NF's source (break a), where the return ratio is -1.42 to -1.54 at
+       DC. With that break open the circuit is a positive loop above unity,
+       so 180 degrees plus its phase is no margin. Breaks b and c never
+       reach unity, and break d left the start-up's replica gates on nb.
+     - The margin is read only at breaks with T(0) > 0 that reach unity,
+       with every gate on the broken net moved, the replicas included.
+       Break a prints T(0) and its gain margin. A closed-loop check injects
+       a small AC current at nb and at pg and reads the peaking of vref and
+       nb. The least margin is 83.6 degrees (ff_hot, 120 C) and the peaking
+       0.000 dB everywhere (loops bench on the extracted core of commit
+       77172f5, failure note "Phase margin read at a positive loop").
+     - loop_phase_margin, closed_loop_peaking, tests/test_loops.py
+   * - D6
+     - SA and SD are two copies of one well cell side by side, one on the
+       core's edge, with 13 met4 lines over SD's well and fewer over SA's,
+       and no substrate tap near them. Their offset is the largest term of
+       vref's spread.
+     - Open. SA and SD with the same neighbours, mirrored or cross-coupled,
+       no wiring over either well or the same over both, and a substrate
+       ring around the pair and its sinks.
+     - open item D6
+   * - D7
+     - The MIM capacitor CB lies over the pg array's right end, over parts
+       of P2, PF and an output-leg finger, and nb's stub runs over the
+       column's fingers.
+     - Open. CB and the start-up's kick capacitor beside the devices, never
+       over a matched device.
+     - open item D7
+   * - D8
+     - Every dummy is capped at 2 um of length, four sites of the pg array
+       are empty, and the pg dummies are tied to pg.
+     - Open. Dummies copy their unit's width and length, every site is
+       filled, PMOS dummies sit on vdd and NMOS dummies on vss.
+     - open item D8
+   * - D9
+     - The PNP array has no dummy ring or outer guard ring, its collectors
+       are strapped on one edge, base contacts differ between corner, edge
+       and centre units, and metal crosses Q2 and the top row only.
+     - Open. A ring of dummy units or a full guard ring, collectors strapped
+       on four sides, equal contacts, and no wiring over the array unless
+       the same over every unit.
+     - open item D9
+   * - D10
+     - layout/core.py is a 1030-line generator with a netlist reader, role
+       inference, packers, a router and a floorplan search.
+     - Open. A short script per drawn block with explicit placement and
+       hand-drawn wiring.
+     - open item D10
+   * - D11
+     - Untrimmed vref spreads by 8.5 to 8.8 mV (sigma over the trim bench's
+       20 samples) against 10 to 15 mV between the corners, so a single part
+       cannot tell its corner. The sensing pair and its sinks give 7.1 mV
+       of the 7.8 mV predicted.
+     - Open. Sinks, then the pair, sized for offset within the area bar and
+       drawn as in D6.
+     - open item D11
+
+Review of the power-down plan
+-----------------------------
+
+The plan for the power-down pin and for the whole drawn reference was read
+against the built cells, the kit's model cards and the logs of earlier runs.
+Nothing was simulated in that review, and the benches named below have since
+run each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 40 20
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - With pg at vdd a pg unit still leaks 0.2 to 0.5 nA at ff and 120 C.
+       The outlet leg's 50 units would pass that into the outlets' diode,
+       which each sink copies 4.5 times, 45 to 110 nA an outlet against
+       1 nA.
+     - The outlets block holds its diode node at vss in power-down. Each
+       outlet's current in power-down is at most 0.308 nA, and the supply
+       current 108.2 nA at ff_hot and 120 C (pd bench on the extracted core
+       of commit 2b22131). With the clamp's gate on vss instead of pd an
+       outlet passes 72.7 nA there.
+     - pd_outlet, pd_current, fault outlet_clamp_gate_on_vss
+   * - E2
+     - The terms of vref's spread other than the sensing pair already sum
+       to 3.2 mV, and a pair offset of 0.5 mV would need about 8,400 um2 of
+       gate, more than the core's 12,000 um2 holds.
+     - Open. An aim near 5 mV sigma, sinks first, as a stretch row, with
+       the datasheet saying what a single part's reading can tell.
+       Carried by the sizing of the sensing pair for the process monitor.
+     - open item E2
+   * - E3
+     - The start-up, the outlets and the rails add 4,300 to 6,100 um2 to the
+       core, so an aim of 15,000 um2 for the whole conflicts with the core's
+       own 12,000 um2 bar.
+     - Open. The whole aims at 17,000 um2 with the core at its bar. Carried
+       by the drawing of the whole reference.
+     - open item E3

@@ -275,3 +275,13 @@ injected at nb and at pg is 0.000 dB at every corner and temperature
 (``signoff sim signoff/brovt.toml loops`` on commit 77172f5, extracted
 core). CB and the replica were sized on the old
 figure (section "Loop margin taken by the gate load on nb").
+
+Numerical ringing at the injector's return after pd falls
+---------------------------------------------------------
+
+The first wake-up runs used ngspice's default trapezoidal integration, and
+the injection through vsi rang at about 120 nA peak to peak at ff and
+-20 C right after pd's 1 ns edge, which made the printed injection a figure
+of the integrator rather than of the circuit. The wake-up, pulse and pd-ramp
+benches now use Gear integration, under which the current through vsi after
+release follows the injection limit without the alternating steps.
