@@ -86,7 +86,10 @@ def device_roles(text):
     assign("nf", [device for device, _ in moves["a"][1]])
     assign("p1 and p2", legs)
     assign("n4 and n4c", [device for device, _ in moves["c"][1]])
-    assign("n6", triode_chain(flat, vref, vss, "n6")[0])
+    # the start-up's power-down switch also hangs on vref, so n6 is sought among the nfets gated by vref
+    gated = Subckt(flat.name, flat.ports)
+    gated.elements = [element for element in flat.elements if element.kind != "nfet_01v8" or element.nodes[GATE] == vref]
+    assign("n6", triode_chain(gated, vref, vss, "n6")[0])
     assign("pf", [device for device in free(*pfets) if device.nodes[GATE] == pg and device.channel() == {pg, vdd}])
 
     # sensing pair, lower halves on the emitters and upper halves on the pair's gate net
