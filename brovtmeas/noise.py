@@ -62,6 +62,10 @@ def device_roles(text):
 
     pnps = flat.of_kind("pnp")
     scope = one((device.name.split(".")[0] + "." for device in pnps), "instance holding the pnp devices")
+    # the start-up's power-down switches hang on vref and nb, so n6 and the pair's sinks are sought in the core alone
+    inner = one((".".join(device.name.split(".")[:2]) + "." for device in pnps), "core instance holding the pnp devices")
+    core = Subckt(flat.name, flat.ports)
+    core.elements = [element for element in flat.elements if element.name.startswith(inner)]
     legs = [device for device, _ in moves["b"][1]]
     vdd = one((net for device in legs for net in device.channel() - {nets["ea"], nets["ed"]}), "supply net of p1 and p2")
 
@@ -86,10 +90,7 @@ def device_roles(text):
     assign("nf", [device for device, _ in moves["a"][1]])
     assign("p1 and p2", legs)
     assign("n4 and n4c", [device for device, _ in moves["c"][1]])
-    # the start-up's power-down switch also hangs on vref, so n6 is sought among the nfets gated by vref
-    gated = Subckt(flat.name, flat.ports)
-    gated.elements = [element for element in flat.elements if element.kind != "nfet_01v8" or element.nodes[GATE] == vref]
-    assign("n6", triode_chain(gated, vref, vss, "n6")[0])
+    assign("n6", triode_chain(core, vref, vss, "n6")[0])
     assign("pf", [device for device in free(*pfets) if device.nodes[GATE] == pg and device.channel() == {pg, vdd}])
 
     # sensing pair, lower halves on the emitters and upper halves on the pair's gate net
@@ -101,7 +102,7 @@ def device_roles(text):
     assign("sensing pair", lower + upper)
     drains = {net for device in upper for net in device.channel() - middle}
 
-    sinks = [device for device in free(*nfets) if device.channel() & drains]
+    sinks = [device for device in free(*nfets) if device.channel() & drains and device.name.startswith(inner)]
     bias = one((device.nodes[GATE] for device in sinks), "gate net of the pair's sinks")
     assign("pair sinks and bias", sinks + [device for device in free() if bias in device.nodes[:3]])
 

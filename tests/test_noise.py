@@ -208,12 +208,14 @@ def test_run_without_device_parts_fails(tmp_path):
         read_noise(path, 10e3)
 
 
-def test_power_down_switch_on_vref_is_not_n6():
+def test_power_down_switches_take_no_core_role():
     blocks = BLOCKS.replace(".subckt startup vdd vss vsi nb pg\n",
                             ".subckt startup vdd vss vsi nb pg vref pd\n"
-                            "xoffvr vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n")
+                            "xoffvr vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"
+                            "xoffnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n")
     blocks = blocks.replace("xstart vdd vss vsi nb pg startup", "xstart vdd vss vsi nb pg vref pd startup")
     assert "xoffvr" in blocks and "pg vref pd startup" in blocks
     roles = device_roles((CASES / "noise_schematic_core.spice").read_text() + blocks)
     assert roles["xdut.xstart.xoffvr"] != "n6"
+    assert roles["xdut.xstart.xoffnb"] == "start-up"
     assert [name for name, role in roles.items() if role == "n6"] == ["xdut.xcore.xout.xn6_1", "xdut.xcore.xout.xn6_2"]
