@@ -64,8 +64,10 @@ def device_roles(text):
     scope = one((device.name.split(".")[0] + "." for device in pnps), "instance holding the pnp devices")
     # the start-up's power-down switches hang on vref and nb, so n6 and the pair's sinks are sought in the core alone
     inner = one((".".join(device.name.split(".")[:2]) + "." for device in pnps), "core instance holding the pnp devices")
-    core = Subckt(flat.name, flat.ports)
-    core.elements = [element for element in flat.elements if element.name.startswith(inner)]
+    core_devices = Subckt(flat.name, flat.ports)
+    core_devices.elements = [element for element in flat.elements if element.name.startswith(inner)]
+    # pins of the reference (pd reaches the start-up and the outlets alike) bound every block's reach
+    pins = {net for element in flat.elements for net in element.nodes if "." not in net}
     legs = [device for device, _ in moves["b"][1]]
     vdd = one((net for device in legs for net in device.channel() - {nets["ea"], nets["ed"]}), "supply net of p1 and p2")
 
@@ -90,7 +92,7 @@ def device_roles(text):
     assign("nf", [device for device, _ in moves["a"][1]])
     assign("p1 and p2", legs)
     assign("n4 and n4c", [device for device, _ in moves["c"][1]])
-    assign("n6", triode_chain(core, vref, vss, "n6")[0])
+    assign("n6", triode_chain(core_devices, vref, vss, "n6")[0])
     assign("pf", [device for device in free(*pfets) if device.nodes[GATE] == pg and device.channel() == {pg, vdd}])
 
     # sensing pair, lower halves on the emitters and upper halves on the pair's gate net
@@ -107,7 +109,7 @@ def device_roles(text):
     assign("pair sinks and bias", sinks + [device for device in free() if bias in device.nodes[:3]])
 
     # output legs with their cascodes, switches and switch drivers
-    core = set(nets.values()) | {vdd, gate, bias}
+    core = set(nets.values()) | {vdd, gate, bias} | pins
     output = reach([device for device in free(*pfets) if vref in device.channel()], free(*pfets), core, channel_only=True)
     feeds = {net for device in output if device.nodes[GATE] == pg for net in device.channel() - {vdd}}
     cascodes = [device for device in output if device.nodes[GATE] != pg and device.channel() & feeds]

@@ -213,9 +213,15 @@ def test_power_down_switches_take_no_core_role():
                             ".subckt startup vdd vss vsi nb pg vref pd\n"
                             "xoffvr vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"
                             "xoffnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n")
+    blocks = blocks.replace(".subckt outlets vdd vss pg isink1\n",
+                            ".subckt outlets vdd vss pg isink1 pd\nxclamp od pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n")
+    blocks = blocks.replace(".subckt brovt vdd vss vsi vref trim0 isink1", ".subckt brovt vdd vss vsi vref trim0 isink1 pd")
     blocks = blocks.replace("xstart vdd vss vsi nb pg startup", "xstart vdd vss vsi nb pg vref pd startup")
-    assert "xoffvr" in blocks and "pg vref pd startup" in blocks
+    blocks = blocks.replace("xoutlets vdd vss pg isink1 outlets", "xoutlets vdd vss pg isink1 pd outlets")
+    blocks = blocks.replace("xdut vdd 0 vsi vref trim0 isink1 brovt", "xdut vdd 0 vsi vref trim0 isink1 pd brovt\nvpd pd 0 0")
+    assert blocks.count(" pd") == 10
     roles = device_roles((CASES / "noise_schematic_core.spice").read_text() + blocks)
-    assert roles["xdut.xstart.xoffvr"] != "n6"
-    assert roles["xdut.xstart.xoffnb"] == "start-up"
     assert [name for name, role in roles.items() if role == "n6"] == ["xdut.xcore.xout.xn6_1", "xdut.xcore.xout.xn6_2"]
+    assert roles["xdut.xstart.xoffvr"] != "n6"
+    assert roles["xdut.xstart.xoffnb"] == roles["xdut.xstart.xmr"] == "start-up"
+    assert roles["xdut.xoutlets.xclamp"] == roles["xdut.xoutlets.xpo1"] == "outlets"
