@@ -7,7 +7,7 @@ from .modelrun import TEMPS, ModelRun, folder, whole_reference
 corner = os.environ["SIGNOFF_CORNER"]
 run = ModelRun()
 model = {code: run.vref_at_code(code) for code in CODES}
-whole = whole_reference(CODES)
+whole, _ = whole_reference(CODES)
 
 with open(folder() / "codes.csv", "w") as table:
     table.write("corner,code,temp_c,vref_v,source\n")

@@ -1,10 +1,11 @@
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from brovtmeas import read_table
-from brovtmeas.trim import MID_SCALE
+from brovtmeas.trim import CODES, MID_SCALE
 from model import reference
 from model.blocks import Blocks
 from model.fit import level_at, log_curve
@@ -18,7 +19,7 @@ MIRROR_VREF = 0.74
 GATES = np.round(np.arange(0.4, 1.1001, 0.005), 4)
 # codes 0 and 1, 2, 4 and 8 give each trim leg's own weight, and mid-scale gives the 16-unit leg's
 LEG_CODES = (0, 1, 2, 4, 8)
-MIRROR_SWEEP = "dc ipg 0.5u 2u 0.1u"
+MIRROR_SWEEP = "dc ipg 0.2u 4.2u 0.1u"
 
 
 def folder():
@@ -42,17 +43,28 @@ def sweep(name, body, commands, columns, temps=TEMPS, header=None):
 MIRROR_COLUMNS = {"iout": "i(vvref)", "ip1": "i(vmp1)", "ip2": "i(vmp2)", "isa": "i(vmsa)", "isd": "i(vmsd)"}
 
 
-def whole_reference(codes=(MID_SCALE,)):
-    """vref of the whole reference at each code, one operating point per temperature."""
+def whole_reference(codes=(MID_SCALE,), meter=None):
+    """vref of the whole reference at each code, one operating point per temperature, and the current that meter reads."""
     body = fixture() + "\nvdd vdd 0 {vdd}\n"
     session = Session(deck("brovt model, whole reference", body), "model_whole")
-    found = {}
+    vref, current = {}, {}
     for code in codes:
         session.send(set_code(code))
-        found[code] = {temp: session.values(f"option temp={temp}\nop\nlet vref_now = v(vref)\nprint vref_now",
-                                            ["vref_now"])["vref_now"] for temp in TEMPS}
+        vref[code], current[code] = {}, {}
+        for temp in TEMPS:
+            reading = f"\nlet meter_now = {meter}\nprint vref_now meter_now" if meter else "\nprint vref_now"
+            found = session.values(f"option temp={temp}\nop\nlet vref_now = v(vref){reading}",
+                                   ["vref_now", "meter_now"] if meter else ["vref_now"])
+            vref[code][temp] = found["vref_now"]
+            if meter:
+                current[code][temp] = found["meter_now"]
     session.close()
-    return found
+    return vref, current
+
+
+def device_current(device, path="xdut.xcore"):
+    """The ngspice vector of a core device's drain current in the bench fixture (brovt as xdut, its core as xcore)."""
+    return f"@m.{path}.{device.name.replace('/', '.')}.m{device.model}[id]"
 
 
 class ModelRun:
@@ -105,9 +117,8 @@ class ModelRun:
         table = self.mirror[MIDDLE]
         self.legs[MID_SCALE] = float(np.interp(middle.current, table["x"], table["iout"] / table["x"]))
 
-    def build(self, scale=1.0):
-        offsets = getattr(self, "offsets", None)
-        return reference.build(TEMPS, self.n6, self.n4, GATES, self.pnp, self.mirror, offsets, scale)
+    def build(self):
+        return reference.build(TEMPS, self.n6, self.n4, GATES, self.pnp, self.mirror, getattr(self, "offsets", None))
 
     def code_scale(self, code):
         """m at a code over m at mid-scale, each trim leg adding its own measured weight."""
@@ -115,8 +126,19 @@ class ModelRun:
         weights = {1 << bit: self.legs[1 << bit] - base for bit in range(5)}
         return (base + sum(weight for leg, weight in weights.items() if code & leg)) / self.legs[MID_SCALE]
 
-    def vref_at_code(self, code):
-        """The model's vref at each temperature at a code, refitted where that code puts the devices."""
+    def solutions_at_code(self, code):
+        """The model's solution at each temperature at a code, on the same device constants."""
         if code == MID_SCALE:
-            return {temp: solution.vref for temp, solution in self.solutions.items()}
-        return {temp: reference.solve(point).vref for temp, point in zip(TEMPS, self.build(self.code_scale(code)))}
+            return dict(self.solutions)
+        scale = self.code_scale(code)
+        return {temp: reference.solve(replace(point, code_scale=scale)) for temp, point in self.points.items()}
+
+    def vref_at_code(self, code):
+        return {temp: solution.vref for temp, solution in self.solutions_at_code(code).items()}
+
+    def check_coverage(self, codes=(CODES[0], CODES[-1])):
+        """Each code's solution must lie within the spans that the device constants were fitted over."""
+        for code in codes:
+            scale = self.code_scale(code)
+            for temp, solution in self.solutions_at_code(code).items():
+                reference.coverage(solution, replace(self.points[temp], code_scale=scale), temp, code)

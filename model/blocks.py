@@ -2,10 +2,33 @@
 
 from brovtmeas import MeasureError
 from brovtmeas.netlist import GATE, MOS, Netlist, flatten, one, pnp_groups, triode_chain
-from cells.generate import N4_SERIES, N6_SERIES
 from model.equations import EMITTER_RATIO
 
 TRIM_BITS = 5
+
+# The derivation's counts, kept here and never taken from the generator, so that a slip in the typed-out
+# netlist shows as a difference rather than moving the model with it.
+SERIES = {"n4": 3, "n4c": 3, "n6": 3}
+EMITTERS = {"q2": 1, "q3": EMITTER_RATIO}
+
+
+def series_units(chain, start, vss):
+    """Units in series in a chain: its inner nets plus one, so parallel fingers of one unit count once."""
+    inner = {net for device in chain for net in device.channel()} - {start, vss}
+    return len(inner) + 1
+
+
+def count_slips(found):
+    """A line for each device whose count in the netlist differs from the derivation's."""
+    expected = {**SERIES, **EMITTERS}
+    if set(found) != set(expected):
+        raise MeasureError(f"counts given for {sorted(found)}, the derivation has {sorted(expected)}")
+    slips = []
+    for device, count in found.items():
+        if count != expected[device]:
+            what = "emitters" if device in EMITTERS else "units in series"
+            slips.append(f"{device} has {count:g} {what} in the netlist, the derivation {expected[device]}")
+    return slips
 
 
 class Blocks:
@@ -53,6 +76,13 @@ class Blocks:
         }
         self.emitters = {label: len(group) for label, group in self.pnp.items()}
 
+    def counts(self):
+        """Series units of n4, n4c and n6 and emitters of q2 and q3, as the netlist has them."""
+        nets = self.nets
+        return {"n4": series_units(self.n4, nets["bq"], nets["vss"]), "n4c": series_units(self.n4c, nets["bc"], nets["vss"]),
+                "n6": series_units(self.n6, nets["vref"], nets["vss"]),
+                "q2": sum(device.count for device in self.pnp["small"]), "q3": sum(device.count for device in self.pnp["large"])}
+
     def lines(self, devices, mapping, prefix, nodes=None, index=0):
         """Each device with its nets renamed, vss on ground, and its own parameters."""
         vss = self.nets["vss"]
@@ -75,20 +105,20 @@ class Blocks:
         return lines
 
     def n6_deck(self):
-        return "\n".join(["* n6: diode-connected chain", "vg6 g6 0 0", *self.chain(self.n6, "vref", "g6", N6_SERIES, "n6")])
+        return "\n".join(["* n6: diode-connected chain", "vg6 g6 0 0", *self.chain(self.n6, "vref", "g6", SERIES["n6"], "n6")])
 
     def n4_deck(self):
         return "\n".join(["* n4 and n4c: triode chains on one gate, n4c's drain follows n4's",
                           "vg4 g4 0 0", "vd4 n4d 0 0", "vd4c n4cd n4d 0",
-                          *self.chain(self.n4, "bq", "g4", N4_SERIES, "n4"),
-                          *self.chain(self.n4c, "bc", "g4", N4_SERIES, "n4c")])
+                          *self.chain(self.n4, "bq", "g4", SERIES["n4"], "n4"),
+                          *self.chain(self.n4c, "bc", "g4", SERIES["n4c"], "n4c")])
 
     def pnp_deck(self):
         small, large = self.pnp["small"][0], self.pnp["large"][0]
         return "\n".join(["* q2 and q3 from one unit each, one and eight emitters: emitter current forced, base and collector on ground",
                           "ie2 0 e2 dc 1u", "vb2 b2 0 0", "ie3 0 e3 dc 1u", "vb3 b3 0 0",
                           *self.lines([small], {}, "q2", nodes=["vss", "b2", "e2"]),
-                          *(line for index in range(EMITTER_RATIO)
+                          *(line for index in range(EMITTERS["q3"])
                             for line in self.lines([large], {}, "q3", nodes=["vss", "b3", "e3"], index=index))])
 
     def injector_deck(self):

@@ -65,19 +65,20 @@ class Offsets:
 
 @dataclass
 class Point:
-    """Block parameters at one temperature and corner."""
+    """Block parameters at one temperature and corner; mirror (m) and emitter (k_E) are functions of I."""
     temp_c: float
     vth: float
     k6: float
     beta4: float
     abulk: float
     beta4c: float
-    mirror: float
-    emitter: float
+    mirror: object
+    emitter: object
     delta_veb: object
     gain_small: object
     gain_large: object
     pair_offset: float = 0.0
+    code_scale: float = 1.0
     offsets: Offsets = field(default_factory=Offsets)
 
     @property
@@ -93,11 +94,13 @@ class Solution:
     vbc: float
     overdrive: float
     delta_veb: float
+    n4: float
 
 
 def base_drop(point, current, g4, vbc_guess=0.0):
     """V_bc: Q2's base current through N4c, which shares N4's gate and unit."""
-    base = point.emitter * current / (point.gain_small(point.emitter * current) + 1)
+    emitter = point.emitter(current) * current
+    base = emitter / (point.gain_small(emitter) + 1)
     vbc = vbc_guess
     for _ in range(50):
         vbc_next = base / (point.beta4c * g4 * (1 - point.abulk * vbc / (2 * (g4 + 2 * point.vt))))
@@ -110,8 +113,8 @@ def base_drop(point, current, g4, vbc_guess=0.0):
 def balance(point, current):
     """N4's current less the injected current and Q3's base current, with vref set by N6 at m I."""
     offsets, vt = point.offsets, point.vt
-    emitter = point.emitter * current
-    mirror = point.mirror * (1 + offsets.mirror)
+    emitter = point.emitter(current) * current
+    mirror = point.mirror(current) * point.code_scale * (1 + offsets.mirror)
     g6 = overdrive_for(mirror * current, point.k6, vt)
     vref = point.vth + offsets.vth6 + g6
     g4 = vref - point.vth - offsets.vth4
@@ -124,7 +127,7 @@ def balance(point, current):
     vbq = delta + vbc
     drawn = triode(g4, vbq, point.beta4 * (1 + offsets.beta4), point.abulk, vt)
     base = emitter / (point.gain_large(emitter) + 1)
-    return drawn - current - base, Solution(vref, current, vbq, vbc, g6, delta)
+    return drawn - current - base, Solution(vref, current, vbq, vbc, g6, delta, drawn)
 
 
 def solve(point, low=2.5e-7, high=4e-6):

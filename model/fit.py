@@ -7,7 +7,7 @@ import numpy as np
 from brovtmeas import MeasureError
 from brovtmeas.checks import pair, scalar, series
 
-from model.equations import saturation
+from model.equations import saturation, triode
 
 SPAN = 1.1
 
@@ -97,3 +97,102 @@ def log_curve(current, values, name):
 def ratio_at(reference, legs, current, name):
     """legs / reference at one reference current."""
     return log_curve(reference, series(legs, name) / series(reference, f"{name} reference"), name)(current)
+
+
+def saturation_span_fit(voltage, current, low, high, vt):
+    """V_TH and K6 of I = K6 g (g + 2 V_T), least squares in relative error over every point from low to high."""
+    voltage, current = series(voltage, "saturation voltage"), series(current, "saturation current")
+    pair(voltage, current, "saturation voltage", "saturation current", 3)
+    low, high, vt = scalar(low, "low current"), scalar(high, "high current"), scalar(vt, "vt")
+    if not 0 < low < high:
+        raise MeasureError(f"the current span {low:g} to {high:g} A is empty")
+    if np.any(np.diff(voltage) <= 0):
+        raise MeasureError("saturation voltages must rise")
+    inside = (current >= low) & (current <= high)
+    if inside.sum() < 5:
+        raise MeasureError(f"fewer than five saturation points from {low:g} to {high:g} A")
+    if current[0] > low or current[-1] < high:
+        raise MeasureError(f"the saturation sweep ({current[0]:g} to {current[-1]:g} A) does not cover {low:g} to {high:g} A")
+    if np.any(np.diff(current[inside]) <= 0):
+        raise MeasureError(f"saturation current does not rise from {low:g} to {high:g} A")
+    volts, amps = voltage[inside], current[inside]
+
+    def fitted(vth):
+        shape = saturation(volts - vth, 1.0, vt) / amps
+        k6 = shape.sum() / (shape * shape).sum()
+        return float(np.sum((k6 * shape - 1) ** 2)), k6
+
+    # K6 is linear for a given V_TH, so only V_TH is searched, on a grid and then by golden section
+    candidates = volts[0] - np.linspace(1e-4, 1.0, 2001)
+    errors = [fitted(vth)[0] for vth in candidates]
+    best = int(np.argmin(errors))
+    if best in (0, candidates.size - 1):
+        raise MeasureError(f"no threshold fits the saturation sweep from {low:g} to {high:g} A")
+    left, right = candidates[best + 1], candidates[best - 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        first, second = right - golden * (right - left), left + golden * (right - left)
+        if fitted(first)[0] < fitted(second)[0]:
+            right = second
+        else:
+            left = first
+    vth = 0.5 * (left + right)
+    return vth, fitted(vth)[1]
+
+
+def triode_span_fit(vds, gates, table, vth, vt, drains, overdrives):
+    """beta and Abulk of I = beta g V_ds (1 - Abulk V_ds / (2 (g + 2 V_T))), least squares over a span of V_ds and gates.
+
+    I / (g V_ds) is linear in V_ds / (2 (g + 2 V_T)), so the fit is linear: beta is the intercept, and Abulk the slope over it.
+    """
+    vds, gates = series(vds, "triode vds"), series(gates, "triode gates")
+    table = np.asarray(table, dtype=float)
+    if table.shape != (gates.size, vds.size):
+        raise MeasureError(f"triode table has shape {table.shape} for {gates.size} gates and {vds.size} drain voltages")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError("triode table holds a value that is not a finite number")
+    vth, vt = scalar(vth, "vth"), scalar(vt, "vt")
+    (vds_low, vds_high), (gate_low, gate_high) = drains, overdrives
+    columns = (vds >= vds_low) & (vds <= vds_high) & (vds > 0)
+    rows = (gates >= gate_low) & (gates <= gate_high)
+    if columns.sum() < 3 or rows.sum() < 2:
+        raise MeasureError(f"the triode sweep has {columns.sum()} drain voltages in {vds_low:g} to {vds_high:g} V "
+                           f"and {rows.sum()} gates in {gate_low:g} to {gate_high:g} V")
+    g = gates[rows][:, None] - vth
+    if np.any(g <= 0):
+        raise MeasureError(f"a gate of {gate_low:g} V leaves no overdrive above {vth:g} V")
+    volts = vds[columns][None, :]
+    spread = volts / (2 * (g + 2 * vt)) + 0 * g
+    ratio = table[np.ix_(rows, columns)] / (g * volts)
+    slope, intercept = np.polyfit(spread.ravel(), ratio.ravel(), 1)
+    if intercept <= 0:
+        raise MeasureError("triode conductance is not positive")
+    return float(intercept), float(-slope / intercept)
+
+
+def threshold_and_beta(gates, currents, vds, vth, abulk, vt):
+    """V_TH and beta of a triode device from its current at two gate voltages, on the triode form with a known Abulk."""
+    (gate_low, gate_high), (low, high) = series(gates, "gates"), series(currents, "currents")
+    vds, vth, abulk, vt = scalar(vds, "vds"), scalar(vth, "vth"), scalar(abulk, "abulk"), scalar(vt, "vt")
+    if gate_low == gate_high:
+        raise MeasureError(f"both gates are at {gate_low:g} V")
+    if gate_low > gate_high:
+        (gate_low, low), (gate_high, high) = (gate_high, high), (gate_low, low)
+    if not 0 < low < high:
+        raise MeasureError(f"triode currents {low:g} and {high:g} A do not rise with the gate")
+
+    def shape(gate, threshold):
+        return triode(gate - threshold, vds, 1.0, abulk, vt)
+
+    # the ratio of the two currents falls as the threshold rises, so bisect on it
+    def excess(threshold):
+        return shape(gate_low, threshold) / shape(gate_high, threshold) - low / high
+
+    below, above = vth - 0.2, gate_low - 1e-4
+    if shape(gate_low, above) <= 0 or excess(below) < 0 or excess(above) > 0:
+        raise MeasureError(f"no threshold near {vth:g} V gives the triode currents {low:g} and {high:g} A")
+    for _ in range(200):
+        middle = 0.5 * (below + above)
+        below, above = (middle, above) if excess(middle) > 0 else (below, middle)
+    threshold = 0.5 * (below + above)
+    return threshold, low / shape(gate_low, threshold)

@@ -1,14 +1,18 @@
-"""Block sweeps to model parameters at each temperature, refitted at the model's own operating point."""
+"""Block sweeps to model parameters at each temperature, from one fixed extraction over stated spans."""
 
 import numpy as np
 
 from brovtmeas import MeasureError
 from model import equations
 from model.equations import Point, thermal_voltage
-from model.fit import log_curve, ratio_at, row_at, saturation_fit, triode_fit
+from model.fit import log_curve, saturation_span_fit, triode_span_fit
 
-ROUNDS = 5
-START = dict(current=1.1e-6, vref=0.74, vbq=0.065)
+# The device constants are fitted once per temperature over these spans and never at the model's own solution.
+# They hold what codes 0 to 31 give at tt, ss_cold and ff_hot from -20 to 120 C, with a margin, and coverage()
+# fails a run whose solution at code 0 or 31 leaves them.
+CURRENT_SPAN = (0.8e-6, 5.0e-6)
+VBQ_SPAN = (0.035, 0.095)
+GATE_SPAN = (0.62, 0.88)
 
 
 def grid(table, name, rows):
@@ -33,6 +37,14 @@ def pnp_curves(small, large):
     return delta, gain_small, gain_large
 
 
+def mirror_curves(mirror):
+    """m and k_E against the current forced into pg."""
+    current = mirror["x"]
+    ratio = log_curve(current, mirror["iout"] / current, "m")
+    emitter = log_curve(current, (mirror["ip1"] - mirror["isa"] + mirror["ip2"] - mirror["isd"]) / 2 / current, "k_E")
+    return ratio, emitter
+
+
 def line_zero(x, y, name):
     """x where the line through two points crosses zero."""
     (x0, x1), (y0, y1) = x, y
@@ -53,35 +65,35 @@ def crossing(x, y, name):
     return float(x[index] - y[index] * (x[index + 1] - x[index]) / (y[index + 1] - y[index]))
 
 
-def point_at(temp, n6, n4, gates, pnp, mirror, state, scale=1.0):
+def point_at(temp, n6, n4, gates, pnp, mirror):
     vt = thermal_voltage(temp)
-    current, vref, vbq = state["current"], state["vref"], state["vbq"]
-    ipg = mirror["x"]
-    ratio = ratio_at(ipg, mirror["iout"], current, "m") * scale
-    emitter = ratio_at(ipg, (mirror["ip1"] - mirror["isa"] + mirror["ip2"] - mirror["isd"]) / 2, current, "k_E")
-    vth, k6 = saturation_fit(n6["x"], n6["id"], ratio * current, vt)
+    vth, k6 = saturation_span_fit(n6["x"], n6["id"], *CURRENT_SPAN, vt)
     vds, drain = grid(n4, "id4", gates)
     _, copy = grid(n4, "id4c", gates)
-    beta4, abulk = triode_fit(vds, row_at(drain, vref, gates, "n4"), vref - vth, vt, vbq)
-    beta4c, _ = triode_fit(vds, row_at(copy, vref, gates, "n4c"), vref - vth, vt, vbq)
+    beta4, abulk = triode_span_fit(vds, gates, drain, vth, vt, VBQ_SPAN, GATE_SPAN)
+    beta4c, _ = triode_span_fit(vds, gates, copy, vth, vt, VBQ_SPAN, GATE_SPAN)
     delta, gain_small, gain_large = pnp_curves(pnp["small"], pnp["large"])
+    ratio, emitter = mirror_curves(mirror)
     return Point(temp, vth, k6, beta4, abulk, beta4c, ratio, emitter, delta, gain_small, gain_large)
 
 
-def build(temps, n6, n4, gates, pnp, mirror, offsets=None, scale=1.0):
-    """One Point per temperature, fitted where the model's own solution sits; scale moves m to another code."""
+def build(temps, n6, n4, gates, pnp, mirror, offsets=None):
+    """One Point per temperature; offsets gives the sensing pair's offset at each."""
     points = []
     for temp in temps:
-        offset = offsets[temp] if offsets else 0.0
-        state = dict(START)
-        for _ in range(ROUNDS):
-            point = point_at(temp, n6[temp], n4[temp], gates, {key: value[temp] for key, value in pnp.items()},
-                             mirror[temp], state, scale)
-            point.pair_offset = offset
-            found = equations.solve(point)
-            state = dict(current=found.current, vref=found.vref, vbq=found.vbq)
+        point = point_at(temp, n6[temp], n4[temp], gates, {key: value[temp] for key, value in pnp.items()}, mirror[temp])
+        point.pair_offset = offsets[temp] if offsets else 0.0
         points.append(point)
     return points
+
+
+def coverage(solution, point, temp, code):
+    """Fails where a solution leaves the spans that the device constants were fitted over."""
+    checks = (("m I", point.mirror(solution.current) * point.code_scale * solution.current, CURRENT_SPAN, "A"),
+              ("v(bq)", solution.vbq, VBQ_SPAN, "V"), ("vref", solution.vref, GATE_SPAN, "V"))
+    for name, value, (low, high), unit in checks:
+        if not low <= value <= high:
+            raise MeasureError(f"{name} of {value:.4g} {unit} at code {code} and {temp:g} C lies outside the fitted {low:g} to {high:g} {unit}")
 
 
 def solve(point):

@@ -81,7 +81,7 @@ def model_table(runs):
              ("tc_trimmed_ppm", "box TC at the code of least drift (ppm/C)"),
              ("sigma_mv", "predicted sigma of untrimmed vref at 27 C (mV)"),
              ("drift_sigma_mv", "predicted sigma of the drift (mV)"),
-             ("noise_uv", "output noise at 10 kHz (uV/rtHz)")]
+             ("noise_uv", "output noise at 10 kHz, .noise of the transistors (uV/rtHz)")]
     rows = [[about] + [f"{runs[corner]['figures'][name]:.4g}" for corner in CORNERS] for name, about in names]
     return table(["Model figure"] + list(CORNERS), rows, [52, 16, 16, 16])
 
