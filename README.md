@@ -93,7 +93,7 @@ Every bench loads vref with 1 pF, drives the trim pins through 1 kOhm from vdd o
 | outlets | deck, operating point, a temperature sweep, and each outlet's pin from 0.3 V to vdd by its load's supply | outlet_current |
 | loops | one ngspice process for each corner and temperature, with Tian's probe at four breaks of the core and the other paths closed, AC from 1 mHz to 10 GHz, then an AC current injected at nb and at pg from 1 Hz to 10 GHz with every loop closed | loop_phase_margin, output_path_peak, closed_loop_peaking |
 | noise | deck, .noise at vref with the sparse solver, density at 100 Hz, 1 kHz, 10 kHz and 100 kHz | noise_10khz |
-| model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; mismatch runs of the blocks, the model at every code, and the noise at 10 kHz by group of devices | model_agreement |
+| model | block sweeps cut from the netlist feed the model, which is compared with operating points of the whole reference at mid-scale from -20 to 120 C; the netlist's series and emitter counts, mismatch runs of the blocks at -20, 27 and 120 C, the model at every code, and the transistors' .noise at 10 kHz by group of devices | model_agreement, model_drift, model_counts |
 | seeds | a supply ramp for the running vref, then operating points seeded from the high state, vref at 0 and 1.2 V, nb at vss and vdd, and the power-down state (pg at vdd, nb, vref, the outlets' diode node and the injector's gate at vss) with pd at vss, at codes 0, 16 and 31 | seeded_solutions |
 | pd | deck, operating point with pd at vdd: supply current, vref and each outlet's current | pd_current, pd_current_stretch, pd_vref, pd_outlet |
 | wakeup | deck, the running vref from a DC solution with pd at vss, then from the power-down DC solution 100 us more with pd at vdd, pd falling, and 100 us of record, with the peak of vref and the injection | wakeup_time, wakeup_mismatch |
@@ -104,20 +104,28 @@ The start-up settling time is measured against the running vref from a DC soluti
 
 ## Model
 
-model/ rebuilds vref(T) from the derivation on the long-channel forms of the kit's BSIM4 cards, with Abulk and the 2 V_T term. N6 is saturated at m I, K6 g6 (g6 + 2 V_T) = m I, and N4 is in deep triode at V_DS = v(bq), beta4 g4 v(bq) (1 - Abulk v(bq) / (2 (g4 + 2 V_T))) = I + I_B3, with v(bq) = dV_EB - V_os + I_B2 / G4c. For one unit device the overdrive has the closed form (g + 2 V_T) = Abulk k v(bq) (1 + sqrt(1 - 1/k)), with k = m K4/K6 I / (I + I_B3). The model solves these at every temperature and code, and fits its device constants again where its own solution puts the devices.
+model/ rebuilds vref(T) from the derivation on the long-channel forms of the kit's BSIM4 cards, with Abulk and the 2 V_T term. N6 is saturated at m I, K6 g6 (g6 + 2 V_T) = m I, and N4 is in deep triode at V_DS = v(bq), beta4 g4 v(bq) (1 - Abulk v(bq) / (2 (g4 + 2 V_T))) = I + I_B3, with v(bq) = dV_EB - V_os + I_B2 / G4c. For one unit device the overdrive has the closed form (g + 2 V_T) = Abulk k v(bq) (1 + sqrt(1 - 1/k)), with k = m K4/K6 I / (I + I_B3). The model solves these at every temperature and code on one set of device constants per temperature. V_TH, K6, beta4 and Abulk are fitted once to the block sweeps over fixed spans and never at the model's own solution, so the agreement tests the forms as well as I and m.
 
 The model bench (benches/model.py, cell startup, core, outlets) cuts its blocks out of the netlist that signoff hands it, by connectivity, so on the extracted core it simulates the extracted devices:
 
 | Block | Sweep | Model parameter |
 |---|---|---|
-| N6, three units of the N6 device in series | gate and drain together | V_TH and its slope, K6 at m I |
-| N4 and N4c, three units each | V_DS against gate voltage | beta4 and Abulk at v(bq), G4c |
+| N6, three units of the N6 device in series | gate and drain together | V_TH and its slope, K6, least squares over m I from 0.8 to 5 uA |
+| N4 and N4c, three units each | V_DS against gate voltage | beta4 and Abulk, least squares over v(bq) from 35 to 95 mV and gates from 0.62 to 0.88 V, on N6's V_TH, and G4c |
 | Q2 and eight Q3 units | emitter current, base and collector at ground | dV_EB(I_E), the current gain of each |
-| the core less NF and N6, pg's current forced and vref held | pg current, at codes 16, 0 and 31 | m, and the emitter current k_E I |
+| the core less NF and N6, pg's current forced and vref held | pg current at code 16, and at codes 0, 1, 2, 4 and 8 at 27 C | m and k_E against I, and each trim leg's weight |
 | NF, source at v(bq) | gate voltage | nb |
 | the pair, its sinks and their bias, nb at NF's gate and ea at Q2's emitter | ea less ed | V_os |
 
-The series counts (three units) and the emitter ratio (eight) are the derivation's, not read from the netlist, so a slip in the typed-out chain moves the transistors away from the model. The bench compares the model with operating points of the whole reference at mid-scale from -20 to 120 C (agree_mv, the row model_agreement), prints the code of least drift and the drift per code, the mismatch sensitivities with the sigma of each block parameter from 30 fixed-seed mismatch runs of the blocks at 27 C, the untrimmed spread they predict, and the output noise at 10 kHz with the share of each group of devices. `make codes` runs the model and the whole reference at all 32 codes (tools/codes.toml, outside CI) and writes build/model/codes.csv. After `signoff run`, tools/model_report.py prints the predicted spread beside the spread of the trim bench's 20 samples, and the code that the model's formula takes from each sample's drift at mid-scale beside the code that the trim bench chose.
+The fit spans hold what codes 0 to 31 give at tt, ss_cold and ff_hot from -20 to 120 C, with a margin. The bench solves the model at codes 0 and 31 at every temperature and fails if m I, v(bq) or vref leaves its span.
+
+The series counts (three units in N4, N4c and N6) and the emitter ratio (eight against one) are the model's own constants, not taken from cells/generate.py. The blocks are built from them, and the bench compares them with the netlist's counts: it prints each device whose count differs and the number of such devices (count_slips, the row model_counts, at most 0). A slip in the typed-out netlist therefore fails model_counts and moves the transistors away from the model, where it also shows in model_agreement.
+
+The bench compares the model with operating points of the whole reference at mid-scale from -20 to 120 C (agree_mv, the row model_agreement). It prints the current of N4 (I plus Q3's base current) from the model beside the drain current of N4's top unit in the whole reference. The model's drift from -20 to 120 C at mid-scale is compared with the transistors' (drift_error_mv, the row model_drift, at most half a code). The bench also prints the model's code of least drift and the drift per code.
+
+The blocks are sampled for mismatch with 30 fixed seeds at -20, 27 and 120 C, each seed drawing one mismatch that is kept at the three temperatures. N4 is read at two gate voltages 40 mV either side of vref, so its threshold and its beta are separate parameters. Each parameter's offset from the mean of the samples is taken at each temperature, so the predicted sigma of the drift (drift_sigma_mv) comes from offsets that move with temperature, and sigma_mv is the predicted spread of untrimmed vref at 27 C.
+
+The bench finally runs .noise on the transistors of the whole reference at the corner's temperature and prints the output noise at 10 kHz (noise_uv) with the share of each group of devices. This is the transistors' own noise grouped by role, not a prediction of the model. `make codes` runs the model and the whole reference at all 32 codes (tools/codes.toml, outside CI) and writes build/model/codes.csv. After `signoff run`, tools/model_report.py prints the predicted spread and the predicted sigma of the drift beside those of the trim bench's 20 samples (vref_mid_v and drift_mid_mv), the model's code beside the code that the trim bench chose for the part without mismatch, and the code that the model's formula takes from each sample's drift at mid-scale beside the code that the trim bench chose.
 
 ## Layout
 
