@@ -54,7 +54,7 @@ def block_sample(run, seed, states):
                 f"alter ie2 dc = {state['emitter']:.6g}\nalter ie3 dc = {state['emitter']:.6g}\n"
                 "op\nlet model_n4 = i(vd4c)-i(vd4)\nlet model_pnp = v(e2)-v(e3)\nprint model_n4 model_pnp", ["model_n4", "model_pnp"])
             currents.append(values["model_n4"])
-        threshold, beta = threshold_and_beta(gates, currents, state["vbq"], point.vth, point.abulk, thermal_voltage(temp))
+        threshold, beta = threshold_and_beta(gates, currents, state["vbq"], point.n4_threshold, point.abulk, thermal_voltage(temp))
         found[temp].update({
             "n6 threshold": level_at(chain["x"], chain["id"], state["mirror"] * state["current"], "n6 sample"),
             "n4 threshold": threshold, "n4 beta": beta, "pnp area ratio": values["model_pnp"]})
@@ -105,7 +105,7 @@ for temp in TEMPS:
     point, solution = points[temp], solutions[temp]
     print(f"* {temp:4g} C  model {solution.vref:.5f} V  whole {whole[temp]:.5f} V  I {solution.current * 1e6:.4f} uA  "
           f"I(n4) model {solution.n4 * 1e6:.4f} uA  whole {whole_n4[temp] * 1e6:.4f} uA  "
-          f"V_TH {point.vth:.4f} V  K6 {point.k6 * 1e6:.2f} uA/V2  beta4 {point.beta4 * 1e6:.1f} uA/V2  Abulk {point.abulk:.3f}  "
+          f"V_TH {point.vth:.4f} V  V_TH4 {point.n4_threshold:.4f} V  K6 {point.k6 * 1e6:.2f} uA/V2  beta4 {point.beta4 * 1e6:.1f} uA/V2  Abulk {point.abulk:.3f}  "
           f"m {point.mirror(solution.current):.4f}  k_E {point.emitter(solution.current):.4f}  "
           f"beta {point.gain_large(point.emitter(solution.current) * solution.current):.2f}  "
           f"v(bq) {solution.vbq * 1e3:.3f} mV  v(bc) {solution.vbc * 1e3:.3f} mV  dV_EB {solution.delta_veb * 1e3:.3f} mV  "

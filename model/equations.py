@@ -80,6 +80,12 @@ class Point:
     pair_offset: float = 0.0
     code_scale: float = 1.0
     offsets: Offsets = field(default_factory=Offsets)
+    # n4's own threshold from its triode sweep; the chain's units sit at other bodies than n6's
+    vth4: float | None = None
+
+    @property
+    def n4_threshold(self):
+        return self.vth if self.vth4 is None else self.vth4
 
     @property
     def vt(self):
@@ -117,7 +123,7 @@ def balance(point, current):
     mirror = point.mirror(current) * point.code_scale * (1 + offsets.mirror)
     g6 = overdrive_for(mirror * current, point.k6, vt)
     vref = point.vth + offsets.vth6 + g6
-    g4 = vref - point.vth - offsets.vth4
+    g4 = vref - point.n4_threshold - offsets.vth4
     if g4 <= 0:
         return None
     # ratio errors of the pnp branches turn V_T ln 8 into V_T ln 8 r, and the pair's offset (ea above ed) comes off

@@ -170,6 +170,39 @@ def triode_span_fit(vds, gates, table, vth, vt, drains, overdrives):
     return float(intercept), float(-slope / intercept)
 
 
+def triode_threshold_fit(vds, gates, table, guess, vt, drains, overdrives, reach=0.08):
+    """V_TH, beta and Abulk of the triode form, with V_TH the one whose linear fit leaves the least relative error."""
+    guess, reach = scalar(guess, "threshold guess"), scalar(reach, "threshold reach")
+    gate_low = overdrives[0]
+
+    def error(vth):
+        beta, abulk = triode_span_fit(vds, gates, table, vth, vt, drains, overdrives)
+        columns = (vds >= drains[0]) & (vds <= drains[1]) & (vds > 0)
+        rows = (gates >= overdrives[0]) & (gates <= overdrives[1])
+        g = gates[rows][:, None] - vth
+        volts = vds[columns][None, :]
+        model = triode(g, volts, beta, abulk, vt)
+        measured = np.asarray(table, dtype=float)[np.ix_(rows, columns)]
+        return float(np.sum((model / measured - 1) ** 2))
+
+    # the gate dependence sets the threshold, so search it on a grid and then by golden section
+    candidates = np.linspace(guess - reach, min(guess + reach, gate_low - 0.02), 301)
+    errors = [error(vth) for vth in candidates]
+    best = int(np.argmin(errors))
+    if best in (0, candidates.size - 1):
+        raise MeasureError(f"no threshold within {reach:g} V of {guess:g} V fits the triode sweep")
+    left, right = candidates[best - 1], candidates[best + 1]
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = right - golden * (right - left), left + golden * (right - left)
+        if error(first) < error(second):
+            right = second
+        else:
+            left = first
+    vth = 0.5 * (left + right)
+    return (vth, *triode_span_fit(vds, gates, table, vth, vt, drains, overdrives))
+
+
 def threshold_and_beta(gates, currents, vds, vth, abulk, vt):
     """V_TH and beta of a triode device from its current at two gate voltages, on the triode form with a known Abulk."""
     (gate_low, gate_high), (low, high) = series(gates, "gates"), series(currents, "currents")

@@ -5,7 +5,7 @@ import numpy as np
 from brovtmeas import MeasureError
 from model import equations
 from model.equations import Point, thermal_voltage
-from model.fit import log_curve, saturation_span_fit, triode_span_fit
+from model.fit import level_at, log_curve, saturation_span_fit, triode_span_fit, triode_threshold_fit
 
 # The device constants are fitted once per temperature over these spans and never at the model's own solution.
 # They hold what codes 0 to 31 give at tt, ss_cold and ff_hot from -20 to 120 C, with a margin, and coverage()
@@ -70,11 +70,13 @@ def point_at(temp, n6, n4, gates, pnp, mirror):
     vth, k6 = saturation_span_fit(n6["x"], n6["id"], *CURRENT_SPAN, vt)
     vds, drain = grid(n4, "id4", gates)
     _, copy = grid(n4, "id4c", gates)
-    beta4, abulk = triode_span_fit(vds, gates, drain, vth, vt, VBQ_SPAN, GATE_SPAN)
-    beta4c, _ = triode_span_fit(vds, gates, copy, vth, vt, VBQ_SPAN, GATE_SPAN)
+    # n4's gate is vref, which n6 sets, so its fit spans the gates that n6 takes over the current span
+    gate_span = tuple(level_at(n6["x"], n6["id"], current, "n6 gate span") for current in CURRENT_SPAN)
+    vth4, beta4, abulk = triode_threshold_fit(vds, np.asarray(gates, dtype=float), drain, vth, vt, VBQ_SPAN, gate_span)
+    beta4c, _ = triode_span_fit(vds, gates, copy, vth4, vt, VBQ_SPAN, gate_span)
     delta, gain_small, gain_large = pnp_curves(pnp["small"], pnp["large"])
     ratio, emitter = mirror_curves(mirror)
-    return Point(temp, vth, k6, beta4, abulk, beta4c, ratio, emitter, delta, gain_small, gain_large)
+    return Point(temp, vth, k6, beta4, abulk, beta4c, ratio, emitter, delta, gain_small, gain_large, vth4=vth4)
 
 
 def build(temps, n6, n4, gates, pnp, mirror, offsets=None):

@@ -11,7 +11,7 @@ from model import equations
 from model.blocks import Blocks, count_slips, series_units
 from model.equations import Point, overdrive_first_order, saturation, thermal_voltage, triode
 from model.fit import (level_at, log_curve, ratio_at, row_at, saturation_fit, saturation_span_fit, threshold_and_beta,
-                       triode_fit, triode_span_fit)
+                       triode_fit, triode_span_fit, triode_threshold_fit)
 from model.reference import CURRENT_SPAN, GATE_SPAN, VBQ_SPAN, coverage, crossing, grid
 from model.spread import (code_from_drift, drift_error, drift_sigma_of, offsets_from, root_sum_square, sensitivities,
                           sigma_of)
@@ -372,6 +372,25 @@ def test_triode_span_fit_fails_without_overdrive_points_or_numbers():
     table[100, 20] = np.nan
     with pytest.raises(MeasureError):
         triode_span_fit(vds, gates, table, 0.56, VT, VBQ_SPAN, GATE_SPAN)
+
+
+def test_triode_threshold_fit_finds_n4_own_threshold():
+    vds, gates = np.arange(0, 0.2, 0.0025), np.round(np.arange(0.4, 1.1001, 0.005), 4)
+    for vth, guess, beta in ((0.57, 0.55, 150e-6), (0.55, 0.57, 300e-6)):
+        found = triode_threshold_fit(vds, gates, triode_table(vth, beta, 1.4, gates, vds), guess, VT, VBQ_SPAN, (0.66, 0.80))
+        assert found[0] == pytest.approx(vth, abs=1e-4)
+        assert found[1] == pytest.approx(beta, rel=1e-3)
+        assert found[2] == pytest.approx(1.4, rel=1e-2)
+
+
+def test_triode_threshold_fit_fails_out_of_reach_or_garbled():
+    vds, gates = np.arange(0, 0.2, 0.0025), np.round(np.arange(0.4, 1.1001, 0.005), 4)
+    table = triode_table(0.57, 150e-6, 1.4, gates, vds)
+    with pytest.raises(MeasureError):
+        triode_threshold_fit(vds, gates, table, 0.40, VT, VBQ_SPAN, (0.66, 0.80))
+    table[60, 20] = np.nan
+    with pytest.raises(MeasureError):
+        triode_threshold_fit(vds, gates, table, 0.56, VT, VBQ_SPAN, (0.66, 0.80))
 
 
 def test_threshold_and_beta_apart_in_either_gate_order():
