@@ -151,7 +151,7 @@ sensitivity = spread.sensitivities({temp: points[temp] for temp in SAMPLE_TEMPS}
 at_middle = spread.sigma_of(sensitivity, offsets, MIDDLE)
 on_drift = spread.drift_sigma_of(sensitivity, offsets, COLD, HOT)
 with open(folder() / "model_mismatch.csv", "w") as table:
-    table.write("parameter,sigma,vref_mv_per_sigma,drift_mv_per_sigma\n")
+    table.write("parameter,sigma,vref_sigma_mv,drift_sigma_mv\n")
     for name in spread.PARAMETERS:
         sigma = float(np.std(offsets[name][MIDDLE], ddof=1))
         table.write(f"{name},{sigma:.6g},{at_middle[name] * 1e3:.6g},{on_drift[name] * 1e3:.6g}\n")

@@ -34,7 +34,7 @@ def model_runs(folder):
         if not log.is_file():
             raise MeasureError(f"{log} is missing")
         runs[corner] = dict(figures=read_values(log.read_text(), required=FIGURES),
-                            mismatch=read_csv(run / "model_mismatch.csv", ["parameter", "sigma", "vref_mv_per_sigma", "drift_mv_per_sigma"]),
+                            mismatch=read_csv(run / "model_mismatch.csv", ["parameter", "sigma", "vref_sigma_mv", "drift_sigma_mv"]),
                             noise=read_csv(run / "model_noise.csv", ["role", "share"]))
     return runs
 
@@ -95,7 +95,7 @@ def mismatch_table(runs):
             entry = runs[corner]["mismatch"][index]
             if entry["parameter"] != parameter:
                 raise MeasureError(f"{corner}: mismatch parameters are not in one order")
-            cells.append(f"{float(entry['vref_mv_per_sigma']):+.2f} / {float(entry['drift_mv_per_sigma']):+.2f}")
+            cells.append(f"{float(entry['vref_sigma_mv']):.2f} / {float(entry['drift_sigma_mv']):.2f}")
         rows.append([parameter, f"{float(runs['tt']['mismatch'][index]['sigma']):.3g}"] + cells)
     return table(["Parameter", "sigma at tt"] + [f"{corner} (mV)" for corner in CORNERS], rows, [22, 14, 21, 21, 22])
 
