@@ -65,20 +65,27 @@ class Offsets:
 
 @dataclass
 class Point:
-    """Block parameters at one temperature and corner."""
+    """Block parameters at one temperature and corner; mirror (m) and emitter (k_E) are functions of I."""
     temp_c: float
     vth: float
     k6: float
     beta4: float
     abulk: float
     beta4c: float
-    mirror: float
-    emitter: float
+    mirror: object
+    emitter: object
     delta_veb: object
     gain_small: object
     gain_large: object
     pair_offset: float = 0.0
+    code_scale: float = 1.0
     offsets: Offsets = field(default_factory=Offsets)
+    # n4's own threshold from its triode sweep; the chain's units sit at other bodies than n6's
+    vth4: float | None = None
+
+    @property
+    def n4_threshold(self):
+        return self.vth if self.vth4 is None else self.vth4
 
     @property
     def vt(self):
@@ -93,11 +100,13 @@ class Solution:
     vbc: float
     overdrive: float
     delta_veb: float
+    n4: float
 
 
 def base_drop(point, current, g4, vbc_guess=0.0):
     """V_bc: Q2's base current through N4c, which shares N4's gate and unit."""
-    base = point.emitter * current / (point.gain_small(point.emitter * current) + 1)
+    emitter = point.emitter(current) * current
+    base = emitter / (point.gain_small(emitter) + 1)
     vbc = vbc_guess
     for _ in range(50):
         vbc_next = base / (point.beta4c * g4 * (1 - point.abulk * vbc / (2 * (g4 + 2 * point.vt))))
@@ -110,11 +119,11 @@ def base_drop(point, current, g4, vbc_guess=0.0):
 def balance(point, current):
     """N4's current less the injected current and Q3's base current, with vref set by N6 at m I."""
     offsets, vt = point.offsets, point.vt
-    emitter = point.emitter * current
-    mirror = point.mirror * (1 + offsets.mirror)
+    emitter = point.emitter(current) * current
+    mirror = point.mirror(current) * point.code_scale * (1 + offsets.mirror)
     g6 = overdrive_for(mirror * current, point.k6, vt)
     vref = point.vth + offsets.vth6 + g6
-    g4 = vref - point.vth - offsets.vth4
+    g4 = vref - point.n4_threshold - offsets.vth4
     if g4 <= 0:
         return None
     # ratio errors of the pnp branches turn V_T ln 8 into V_T ln 8 r, and the pair's offset (ea above ed) comes off
@@ -124,7 +133,7 @@ def balance(point, current):
     vbq = delta + vbc
     drawn = triode(g4, vbq, point.beta4 * (1 + offsets.beta4), point.abulk, vt)
     base = emitter / (point.gain_large(emitter) + 1)
-    return drawn - current - base, Solution(vref, current, vbq, vbc, g6, delta)
+    return drawn - current - base, Solution(vref, current, vbq, vbc, g6, delta, drawn)
 
 
 def solve(point, low=2.5e-7, high=4e-6):
