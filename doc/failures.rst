@@ -285,3 +285,68 @@ the injection through vsi rang at about 120 nA peak to peak at ff and
 of the integrator rather than of the circuit. The wake-up, pulse and pd-ramp
 benches now use Gear integration, under which the current through vsi after
 release follows the injection limit without the alternating steps.
+
+Model bench stopped by the power-down switches
+----------------------------------------------
+
+After the pd pin was added (commit 3dca526) the model bench failed at
+every corner at its last step. The grouping of the .noise result by role
+took the start-up's switch from vref to vss as part of N6 and the switch
+from nb to vss as a sink of the sensing pair, and the start-up's group grew
+through the pd net into the outlets, which left no outlet devices. The
+unit tests ran an older case netlist without pd, so they could not show
+it. N6 and the pair's sinks are now looked for in the core instance only,
+and each group stops at the reference's pins (commit 7cd1332, with tests
+on a netlist with pd).
+
+Model drift from a fixed extraction
+-----------------------------------
+
+With V_TH, K6, beta4 and Abulk fitted once per temperature over a stated
+span, no longer refitted where the model's own solution sits, the model's
+drift of vref from -20 to 120 C at mid-scale missed the transistors' by
+far more than the half code that model_drift allows. The loop of N4 and N6
+roughly doubles any error of the two fits, because a current error moves
+vref and so N4's overdrive. Three attempts were run:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - drift error, tt / ss_cold / ff_hot (mV)
+     - agree_mv, tt / ss_cold / ff_hot
+     - Run
+   * - N6's V_TH for N4, currents 0.8 to 5 uA, N4's gates 0.62 to 0.88 V
+     - 7.79 / 2.92 / 9.41
+     - 4.91 / 4.42 / 4.80
+     - ``signoff sim signoff/brovt.toml model`` at each corner, commit
+       11d4689
+   * - The same with currents 1 to 4.5 uA
+     - 7.7 to 8.5 at tt
+     - not recorded
+     - refit of the block sweeps logged by the tt run of commit 11d4689,
+       outside the bench
+   * - N4's own threshold, fitted with beta4 and Abulk over the gates
+       that N6 takes across 0.8 to 5 uA
+     - 1.78 / 2.37 / 1.50
+     - 2.74 / 2.91 / 2.12
+     - ``signoff sim signoff/brovt.toml model`` at each corner, commit
+       a8830a6
+
+The third is kept. What is left comes from the fitted forms themselves: on
+the tt sweeps N6's fit reads V_GS about 1.3 mV low at -20 C and 0.9 mV low
+at 120 C, and N4's triode form reads 1.2% high at -20 C and 0.25% high at
+120 C, both at the model's solution. A form with mobility degradation
+would add constants beyond the derivation, so model_drift stays open with
+the third attempt's figures. N4 is in triode at a lower body voltage than
+the upper units of N6's saturated chain, which is why its own threshold,
+8 to 9 mV above N6's, fits better than N6's.
+
+Mirror sweep short of the solver's range
+----------------------------------------
+
+Once m and k_E were taken as functions of the core current, the mirror
+block's sweep of 0.5 to 2 uA no longer covered the 0.25 to 4 uA over which
+the model's solver brackets the current, and the model failed at the
+bracket's ends. The sweep now runs from 0.2 to 4.2 uA.
