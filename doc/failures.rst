@@ -339,9 +339,9 @@ the tt sweeps N6's fit reads V_GS about 1.3 mV low at -20 C and 0.9 mV low
 at 120 C, and N4's triode form reads 1.2% high at -20 C and 0.25% high at
 120 C, both at the model's solution. A form with mobility degradation
 would add constants beyond the derivation, so model_drift stays open with
-the third attempt's figures. N4 is in triode at a lower body voltage than
-the upper units of N6's saturated chain, which is why its own threshold,
-8 to 9 mV above N6's, fits better than N6's.
+the third attempt's figures.
+N4's own threshold comes out 8 to 9 mV above N6's fitted one on the tt
+sweeps.
 
 Mirror sweep short of the solver's range
 ----------------------------------------
