@@ -2,6 +2,4 @@
 xcore vdd vss pg nb vref trim0 trim1 trim2 trim3 trim4 core
 xstart vdd vss vsi nb pg vref pd startup
 xoutlets vdd vss pg isink1 isink2 pd outlets
-cw_pg pg vss 20f ; pg between the core and the outlets
-cw_nb nb vss 10f ; nb between the core and the start-up
 .ends brovt

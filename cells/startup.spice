@@ -77,27 +77,4 @@ xoffnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.4
 xoffvr vref pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the output legs' leakage, up to 60 nA at ff and 120 C, a few microvolts on vref
 xoffsx sx pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; injector off, and the kick capacitor discharged for the next wake-up
 
-* wire loads
-cw_sx sx vss 3f ; replica drain to injector gate
-cw_sy sy vss 2f ; flag
-cw_pu1 pu1 vss 1f ; pull-up stack
-cw_pu2 pu2 vss 1f
-cw_pu3 pu3 vss 1f
-cw_pu4 pu4 vss 1f
-cw_pu5 pu5 vss 1f
-cw_pu6 pu6 vss 1f
-cw_pu7 pu7 vss 1f
-cw_sh sh vss 1f ; hysteresis midpoint
-cw_sc sc vss 2f ; current copy
-cw_sv sv vss 1f ; replica source
-cw_kb kb vss 2f ; limit gates
-cw_si si vss 1f ; injector source
-cw_kp1 kp1 vss 1f
-cw_kp2 kp2 vss 1f
-cw_kp3 kp3 vss 1f
-cw_kp4 kp4 vss 1f
-cw_kp5 kp5 vss 1f
-cw_kp6 kp6 vss 1f
-cw_kp7 kp7 vss 1f
-cw_pdb pdb vss 2f ; inverse of pd
 .ends startup
