@@ -99,7 +99,7 @@ print(f"count_slips = {len(slips)}")
 
 # agreement with the whole reference at mid-scale; n4 carries I and q3's base current in both
 top = next(device for device in run.blocks.n4 if run.blocks.nets["bq"] in device.channel())
-whole_vref, whole_current = whole_reference(meter=device_current(top))
+whole_vref, whole_current = whole_reference(meter=device_current(top, run.blocks.path))
 whole, whole_n4 = whole_vref[MID_SCALE], {temp: abs(value) for temp, value in whole_current[MID_SCALE].items()}
 for temp in TEMPS:
     point, solution = points[temp], solutions[temp]

@@ -62,9 +62,11 @@ def whole_reference(codes=(MID_SCALE,), meter=None):
     return vref, current
 
 
-def device_current(device, path="xdut.xcore"):
-    """The ngspice vector of a core device's drain current in the bench fixture (brovt as xdut, its core as xcore)."""
-    return f"@m.{path}.{device.name.replace('/', '.')}.m{device.model}[id]"
+def device_current(device, path):
+    """The ngspice vector of a core device's drain current in the bench fixture, brovt as xdut and path the core's
+    instance within it (xcore, or nothing in one extraction of the whole)."""
+    inner = ".".join(part for part in ("xdut", path, device.name.replace("/", ".")) if part)
+    return f"@m.{inner}.m{device.model}[id]"
 
 
 class ModelRun:

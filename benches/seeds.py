@@ -3,7 +3,7 @@ from pathlib import Path
 
 from brovtmeas import largest_distance, op_route, read_table, read_values, settled_level
 
-from .session import Session, deck, fixture, set_code
+from .session import Session, deck, fixture, inner_net, set_code
 
 CODES = (0, 16, 31)
 RAMP = 10e-6
@@ -22,7 +22,7 @@ SEEDS = {
     "vref_1v2": {"vref": 1.2},
     "nb_vss": {"xdut.nb": 0.0},
     "nb_vdd": {"xdut.nb": vdd},
-    "power_down": {"xdut.pg": vdd, "xdut.nb": 0.0, "vref": 0.0, "xdut.xoutlets.od": 0.0, "xdut.xstart.sx": 0.0},
+    "power_down": {"xdut.pg": vdd, "xdut.nb": 0.0, "vref": 0.0, inner_net("xoutlets.od"): 0.0, inner_net("xstart.sx"): 0.0},
 }
 
 # running vref from a supply ramp, as the part powers up, since any operating point could itself land in a wrong state

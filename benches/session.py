@@ -36,6 +36,15 @@ def upper_levels():
     return [ROOT / f"cells/{name}.spice" for name in ("core", "brovt") if name not in held]
 
 
+def inner_net(path):
+    """An inner net of brovt named as in the schematic (xstart.sx) as the bench netlist names it: xdut.xstart.sx,
+    or xdut.xstart_sx once brovt is one flat extraction."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    whole = re.search(r"(?ims)^\s*\.subckt\s+brovt\s.*?^\s*\.ends", text)
+    flat = whole is not None and not re.search(r"(?im)^\s*x\S*\s.*\s(?:core|startup|outlets)\s*$", whole.group(0))
+    return "xdut." + (path.replace(".", "_") if flat else path)
+
+
 def netlist_text(body):
     """The whole bench netlist as one text, for benches that find devices by connectivity."""
     files = [Path(os.environ["SIGNOFF_NETLIST"])] + upper_levels()

@@ -5,7 +5,7 @@ from brovtmeas import MeasureError
 
 PREFIX = "sky130_fd_pr__"
 # extraction names a net of a lower level after its path, x1/n or x1_n
-LOWER = re.compile(r"^(?:xptat|xout|xcore)[_/.]")
+LOWER = re.compile(r"^(?:xptat|xout|xcore|xstart|xoutlets)[_/.]")
 MOS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 FIXED_NODES = {"c": 2, "r": 2, "l": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2, "e": 4, "g": 4, "k": 0}
 BREAKS = {
@@ -435,6 +435,30 @@ def leaves(netlist, elements, name_net, path=(), mapping=None, models=()):
                                f"which has {len(child.ports)} ports")
         yield from leaves(netlist, child.elements, name_net, path + (element.name,), dict(zip(child.ports, nodes)),
                           models + (child.name,))
+
+
+# nets of the start-up and the outlets, and brovt's pins that only they reach, in one extraction of the whole
+OTHER_BLOCKS = re.compile(r"^(?:xstart|xoutlets)[_/.]")
+BEYOND_CORE = {"pd", "vsi", "isink1", "isink2"}
+
+
+def core_of(netlist):
+    """The core's elements on local net names, with the instance path that reaches them from brovt: subcircuit
+    core where the netlist holds one, else the core's part of a flat extraction of brovt."""
+    if "core" in netlist.subckts:
+        return flatten(netlist, "core"), "xcore"
+    if "brovt" not in netlist.subckts:
+        raise MeasureError("the netlist holds neither core nor brovt")
+    whole = netlist.subckts["brovt"]
+    core = Subckt("core", [local(port) for port in whole.ports if port not in BEYOND_CORE])
+    for element in whole.elements:
+        if element.name[0] == "x" and element.model in netlist.subckts:
+            raise MeasureError(f"brovt holds the instance {element.name}, so it is no flat extraction")
+        if any(node in BEYOND_CORE or OTHER_BLOCKS.match(node) for node in element.nodes):
+            continue
+        copy = Element(element.line, element.tokens, [local(node) for node in element.nodes], element.model)
+        core.elements.append(copy)
+    return core, ""
 
 
 def flatten(netlist, name):

@@ -1,7 +1,7 @@
 """The model's blocks, cut out of the reference's netlist by connectivity, so they hold the extracted devices too."""
 
 from brovtmeas import MeasureError
-from brovtmeas.netlist import GATE, MOS, Netlist, flatten, one, pnp_groups, triode_chain
+from brovtmeas.netlist import GATE, MOS, Netlist, core_of, one, pnp_groups, triode_chain
 from model.equations import EMITTER_RATIO
 
 TRIM_BITS = 5
@@ -32,8 +32,8 @@ def count_slips(found):
 
 
 class Blocks:
-    def __init__(self, text, name="core"):
-        self.core = flatten(Netlist(text), name)
+    def __init__(self, text):
+        self.core, self.path = core_of(Netlist(text))
         self.nets = nets = pnp_groups(self.core)
         devices = [device for device in self.core.elements if device.kind in MOS]
         bq, vss = nets["bq"], nets["vss"]
