@@ -7,7 +7,7 @@ from pathlib import Path
 
 from brovtmeas import MeasureError
 from brovtmeas.checks import NUMBER, number, scalar
-from brovtmeas.netlist import GATE, MOS, Netlist, Subckt, find_breaks, leaves, one, triode_chain
+from brovtmeas.netlist import GATE, MOS, Netlist, Subckt, core_of, find_breaks, leaves, one, triode_chain
 
 ROLES = (
     "sensing pair", "q2 and q3", "p1 and p2", "pf", "nf", "n4 and n4c", "n6", "output legs",
@@ -52,6 +52,17 @@ def reach(seeds, devices, stop, channel_only=False):
     return found
 
 
+def core_elements(text, flat, pnps, scope):
+    """Paths of the core's elements: those under the core's instance, or in one flat extraction of brovt those
+    that core_of keeps."""
+    depth = one((len(device.name.split(".")) for device in pnps), "depth of the pnp devices")
+    if depth > 2:
+        inner = one((".".join(device.name.split(".")[:2]) + "." for device in pnps), "core instance holding the pnp devices")
+        return {element.name for element in flat.elements if element.name.startswith(inner)}
+    core, _ = core_of(Netlist(text))
+    return {scope + element.name for element in core.elements}
+
+
 def device_roles(text):
     """The role of every element of a bench netlist, keyed by instance path; an element that fits no role is 'other'."""
     flat = flatten(Netlist(text))
@@ -63,9 +74,9 @@ def device_roles(text):
     pnps = flat.of_kind("pnp")
     scope = one((device.name.split(".")[0] + "." for device in pnps), "instance holding the pnp devices")
     # the start-up's power-down switches hang on vref and nb, so n6 and the pair's sinks are sought in the core alone
-    inner = one((".".join(device.name.split(".")[:2]) + "." for device in pnps), "core instance holding the pnp devices")
+    core_names = core_elements(text, flat, pnps, scope)
     core_devices = Subckt(flat.name, flat.ports)
-    core_devices.elements = [element for element in flat.elements if element.name.startswith(inner)]
+    core_devices.elements = [element for element in flat.elements if element.name in core_names]
     # pins of the reference (pd reaches the start-up and the outlets alike) bound every block's reach
     pins = {net for element in flat.elements for net in element.nodes if "." not in net}
     legs = [device for device, _ in moves["b"][1]]
@@ -104,7 +115,7 @@ def device_roles(text):
     assign("sensing pair", lower + upper)
     drains = {net for device in upper for net in device.channel() - middle}
 
-    sinks = [device for device in free(*nfets) if device.channel() & drains and device.name.startswith(inner)]
+    sinks = [device for device in free(*nfets) if device.channel() & drains and device.name in core_names]
     bias = one((device.nodes[GATE] for device in sinks), "gate net of the pair's sinks")
     assign("pair sinks and bias", sinks + [device for device in free() if bias in device.nodes[:3]])
 

@@ -225,3 +225,51 @@ def test_power_down_switches_take_no_core_role():
     assert roles["xdut.xstart.xoffvr"] != "n6"
     assert roles["xdut.xstart.xoffnb"] == roles["xdut.xstart.xmr"] == "start-up"
     assert roles["xdut.xoutlets.xclamp"] == roles["xdut.xoutlets.xpo1"] == "outlets"
+
+
+def flat_brovt():
+    """The bench of test_power_down_switches_take_no_core_role with brovt as one flat extraction: devices
+    renumbered and inner nets named after their schematic path (xcore_xptat_bq, xstart_sx), as signoff writes it."""
+    core = (CASES / "noise_extracted_core.spice").read_text()
+    blocks = BLOCKS.replace(".subckt startup vdd vss vsi nb pg\n",
+                            ".subckt startup vdd vss vsi nb pg vref pd\nxoffnb nb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n")
+    blocks = blocks.replace(".subckt outlets vdd vss pg isink1\n",
+                            ".subckt outlets vdd vss pg isink1 pd\nxclamp od pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1\n")
+    pins = set("vdd vss vsi vref trim0 isink1 pd pg nb".split())
+    lines = []
+    for name, prefix, text in (("core", "xcore_", core), ("startup", "xstart_", blocks), ("outlets", "xoutlets_", blocks)):
+        body = text.split(f".subckt {name} ")[1].split(f".ends {name}")[0].splitlines()[1:]
+        for line in body:
+            tokens = line.split()
+            if not tokens or tokens[0][0] in "*.":
+                continue
+            count = next(index for index, token in enumerate(tokens) if token.startswith("sky130") or index > 0 and
+                         tokens[0][0] in "cC" and index == 3) - 1
+            nodes = [node if node in pins else prefix + node for node in tokens[1:1 + count]]
+            lines.append(" ".join([f"{tokens[0][0].upper()}{len(lines)}"] + nodes + tokens[1 + count:]))
+    top = BLOCKS.split(".ends brovt")[1]
+    top = top.replace("xdut vdd 0 vsi vref trim0 isink1 brovt", "xdut vdd 0 vsi vref trim0 isink1 pd brovt\nvpd pd 0 0")
+    return "\n".join([".subckt brovt vdd vss vsi vref trim0 isink1 pd"] + lines + [".ends brovt", top])
+
+
+def test_roles_on_one_flat_extraction_of_brovt():
+    flat = device_roles(flat_brovt())
+    nested = device_roles(EXTRACTED)
+    counts = {}
+    for role in ROLES:
+        counts[role] = sum(1 for value in flat.values() if value == role)
+    core_roles = [role for role in ROLES if role not in ("start-up", "outlets")]
+    assert {role: counts[role] for role in core_roles} == \
+        {role: sum(1 for value in nested.values() if value == role) for role in core_roles}
+    assert counts["start-up"] == 7 and counts["outlets"] == 10
+
+
+def test_core_of_one_flat_extraction_keeps_the_core_alone():
+    from brovtmeas.netlist import Netlist, core_of, flatten
+
+    core, path = core_of(Netlist(flat_brovt()))
+    nested = flatten(Netlist((CASES / "noise_extracted_core.spice").read_text()), "core")
+    assert path == ""
+    assert sorted(len(element.nodes) for element in core.elements) == sorted(len(element.nodes) for element in nested.elements)
+    assert not any(node.startswith(("xstart", "xoutlets")) or node == "pd" for element in core.elements for node in element.nodes)
+    assert core_of(Netlist(EXTRACTED))[1] == "xcore"
