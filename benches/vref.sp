@@ -1,4 +1,4 @@
-brovt vref: the drawn core, with the start-up and the outlets beside it as schematics
+brovt vref: the drawn reference, extracted whole
 .include ../cells/core.spice
 .include ../cells/startup.spice
 .include ../cells/outlets.spice
