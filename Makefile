@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops pd wakeup pulses pdramp
 
-.PHONY: all sim crossings codes plots tables test unit netlists layout signoff clean
+.PHONY: all sim crossings codes plots tables test unit netlists layout views signoff clean
 
 all: test
 
@@ -35,6 +35,11 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py $(DRAWN) | $(VENV)/.done
 	$(PYTHON) layout/core.py
+
+views: build/views/brovt.lef
+
+build/views/%.lef: build/layout/%.gds cells/%.spice views/lef.py | $(VENV)/.done
+	$(PYTHON) views/lef.py $< $* cells/$*.spice $@
 
 doc/core_layout.png: build/layout/core.gds tools/layout_png.py | $(VENV)/.done
 	$(PYTHON) tools/layout_png.py build/layout/core.gds core $@
