@@ -39,7 +39,7 @@ build/layout/core.gds: layout/core.py $(DRAWN) | $(VENV)/.done
 views: build/views/brovt.lef
 
 build/views/%.lef: build/layout/%.gds cells/%.spice views/lef.py | $(VENV)/.done
-	$(PYTHON) views/lef.py $< $* cells/$*.spice $@
+	$(PYTHON) -m views.lef $< $* cells/$*.spice $@
 
 doc/core_layout.png: build/layout/core.gds tools/layout_png.py | $(VENV)/.done
 	$(PYTHON) tools/layout_png.py build/layout/core.gds core $@

@@ -78,8 +78,8 @@ def block(path, labels=PORTS):
 
 
 def write_lef(gds, target):
-    command = [sys.executable, str(ROOT / "views/lef.py"), str(gds), "brovt", str(ROOT / "cells/brovt.spice"), str(target)]
-    return subprocess.run(command, capture_output=True, text=True)
+    command = [sys.executable, "-m", "views.lef", str(gds), "brovt", "cells/brovt.spice", str(target)]
+    return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
 def test_lef_pins_on_pads(tmp_path):

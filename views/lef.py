@@ -1,10 +1,11 @@
-"""Writes the LEF abstract of a drawn block: lef.py GDS CELL SPICE LEF."""
+"""Writes the LEF abstract of a drawn block: python -m views.lef GDS CELL SPICE LEF."""
 
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+from brovtmeas.netlist import Netlist
 
 METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70, "met4": 71, "met5": 72}
 SPACES = {"li1": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "met5": 1600}
@@ -21,15 +22,6 @@ KINDS = {
     "pd": ("INPUT", "SIGNAL"),
     **{f"trim{bit}": ("INPUT", "SIGNAL") for bit in range(5)},
 }
-
-
-def ports_of(spice, cell):
-    text = re.sub(r"\n\+", " ", Path(spice).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    sys.exit(f"{spice} holds no subcircuit {cell}")
 
 
 def um(value):
@@ -55,7 +47,10 @@ def main():
     top = layout.cell(cell)
     if top is None:
         sys.exit(f"{gds} holds no cell {cell}")
-    box, ports = top.bbox(), ports_of(spice, cell)
+    subckt = Netlist(Path(spice).read_text()).subckts.get(cell)
+    if subckt is None:
+        sys.exit(f"{spice} holds no subcircuit {cell}")
+    box, ports = top.bbox(), subckt.ports
 
     metal = {}
     for name, number in METALS.items():
