@@ -357,13 +357,16 @@ their bias with nb held at NF's gate voltage and ea at Q2's emitter.
 
 The largest error of the model against the whole reference from -20 to
 120 C at mid-scale is the row model_agreement. At every code the model
-agrees within the figures below (``make codes``, outside CI, on the
-extracted core, which is the same drawing as that of the CI run). The
-largest errors sit at codes 0 to 3, where N6 carries up to 16% less
-current than at mid-scale, and the median over the 32 codes is 0.90 mV at
-tt, 1.04 mV at ss_cold and 1.00 mV at ff_hot. The same record gives vref at
-all 32 codes at every 10 C from -20 to 120 C, in build/model/codes.csv for
-the model and codes_extracted.csv for the transistors.
+agrees within the figures below (``make codes`` on commit 544a47a, outside
+CI, on the extracted core with the start-up and the outlets as schematics).
+With its parameters taken from a fixed extraction at each temperature, the
+model's error grows toward the end codes and the hot end. The median over
+the 32 codes of the largest error is 3.19 mV at tt, 3.16 mV at ss_cold and
+3.40 mV at ff_hot, and at ff_hot codes 0 and 31 miss the run's own bound of
+5 mV at 120 C (5.10 and 5.27 mV), an open item of the project. The same
+record gives vref at all 32 codes at every 10 C from -20 to 120 C, in
+build/model/codes.csv for the model and codes_extracted.csv for the
+transistors.
 
 .. include:: tables/codes.rst
 
@@ -376,23 +379,32 @@ largest error at that code over the three corners and the 15 temperatures.
 Mismatch
 ~~~~~~~~
 
-The model's sensitivities, times the sigma of each block parameter from 30
-mismatch runs of the blocks with fixed seeds at 27 C, give the spread of
-untrimmed vref at 27 C and of its drift from -20 to 120 C. Each entry is
-the change of vref at 27 C and of the drift for one sigma of that parameter.
-The thresholds and the pair's offset are in volts, the ratios relative.
+The model's sensitivities, times the sigma of each block parameter from the
+mismatch runs of the blocks with fixed seeds, give the spread of untrimmed
+vref at 27 C and of its drift from -20 to 120 C. The blocks run at -20, 27
+and 120 C with the same seeds, and N4's threshold is taken apart from its
+beta, so the drift sees each parameter's own change with temperature. Each
+entry is the change of vref at 27 C and of the drift for one sigma of that
+parameter. The thresholds and the pair's offset are in volts, the ratios
+relative.
 
 .. include:: tables/mismatch.rst
 
 The sensing pair dominates the untrimmed spread, because its offset comes
 off V_T ln 8 and the output gain of about five multiplies it, but it hardly
-moves the drift, which trim removes. The predicted sigma stands beside the
-sigma of untrimmed vref at 27 C over the trim bench's 20 samples of the same
-run in the table of the trim section: the model predicts 7.6 to 8.0 mV and
-the samples give 8.5 to 8.8 mV, about 10% more. The sigma of 20 samples is
-itself uncertain by about 16% (one standard error), and the model's
-sensitivities are linear, so the two agree within what 20 samples can
-tell.
+moves the drift, which trim removes. In the CI run of commit 544a47a the
+model predicted an untrimmed sigma of 8.38 to 8.83 mV over the corners, and
+the trim bench's 20 samples of the same run gave 8.51 to 8.82 mV, within
+2 %. The sigma of 20 samples is itself uncertain by about 16 % (one
+standard error), so the two agree within what the samples can tell. The
+drift is another matter: the model predicted a sigma of 1.14 to 1.23 mV for
+the drift at mid-scale, and the samples' drift_mid_mv gave 1.83 to 2.21 mV,
+40 to 80 % more, beyond the samples' own uncertainty. The model's drift
+sensitivities are linear in each block parameter at three temperatures, and
+the same shortfall shows in its drift of the nominal part (the open row
+model_drift, Design failures, "Model drift from a fixed extraction"), so
+the model's drift spread is a lower bound, and trim must be read at both
+temperatures on every part.
 
 Noise
 ~~~~~
@@ -594,7 +606,7 @@ rises again when pd falls, so the injector fires at wake-up as at power-up
 and the replica on nb releases it once the core conducts. With pd held at
 vdd through a supply ramp the inverse stays at vss and nothing fires.
 
-The figures below come from the CI run of commit CIRUN on the extracted core,
+The figures below come from the CI run of commit 544a47a on the extracted core,
 with the start-up and the outlets as schematics, each the worst at that
 corner. Both outlet loads were connected, and pd was driven through 1 kOhm
 with 1 ns edges.
@@ -608,34 +620,34 @@ with 1 ns edges.
      - ss_cold
      - ff_hot
    * - supply current in power-down, -20, 27 and 120 C (nA)
-     - PDI_TT
-     - PDI_SS
-     - PDI_FF
+     - 24.2
+     - 6.97
+     - 108
    * - vref in power-down (mV)
-     - PDV_TT
-     - PDV_SS
-     - PDV_FF
+     - 0.019
+     - 0.005
+     - 0.080
    * - each outlet's current in power-down (nA)
-     - PDO_TT
-     - PDO_SS
-     - PDO_FF
+     - 0.26
+     - 0.23
+     - 0.31
    * - wake-up time, codes 0, 16 and 31 and 4 samples, -20 and 120 C (us)
-     - WK_TT
-     - WK_SS
-     - WK_FF
+     - 28.4
+     - 34.9
+     - 25.9
    * - peak of vref after pd falls (V)
-     - PK_TT
-     - PK_SS
-     - PK_FF
+     - 0.923 (22 % above)
+     - 0.872 (14 % above)
+     - 0.935 (30 % above)
    * - recovery after a pd pulse of 100 ns, 1 us or 10 us (us)
-     - PU_TT
-     - PU_SS
-     - PU_FF
+     - 18.0
+     - 23.3
+     - 15.7
    * - supply current and injection 100 us after a ramp with pd at vdd,
        above their power-down values (nA)
-     - PR_TT
-     - PR_SS
-     - PR_FF
+     - 0.15
+     - 0.12
+     - 0.17
 
 The wake-up time runs from pd's fall through half the supply, after 100 us
 in power-down from the power-down DC solution, to the last entry of vref
@@ -652,7 +664,7 @@ excess to 1 nA.
 
 vref and the supply current through a pd pulse of 10 us while running, at
 -20 C (solid) and 120 C (dashed) at the three corners (pulses bench, CI run
-of commit CIRUN, extracted core).
+of commit 544a47a, extracted core).
 
 Trim
 ----
@@ -891,9 +903,8 @@ core).
    :alt: vref against trim code
 
 vref against the trim code at -20, 27 and 120 C at tt, from the model
-(``make codes`` on commit 6b61c56, whose extracted core is the same
-drawing as that of the CI run). The model agrees with the transistors
-within the figures of the codes table in Model.
+(``make codes`` on commit 544a47a). The model agrees with the
+transistors within the figures of the codes table in Model.
 
 .. image:: outlets.png
    :alt: outlet current against temperature and against pin voltage

@@ -343,6 +343,14 @@ the third attempt's figures.
 N4's own threshold comes out 8 to 9 mV above N6's fitted one on the tt
 sweeps.
 
+The same fits set the model's agreement at the end codes. In ``make codes``
+on commit 544a47a the largest error over -20 to 120 C was 4.60, 4.26 and
+5.27 mV at tt, ss_cold and ff_hot, at codes 0 to 10 and, at ff_hot, 29 to
+31, all at 120 C but one, so the codes run's own bound of 5 mV is missed at
+ff_hot, codes 0 and 31. With N6 carrying up to 16% less current at code 0
+than at mid-scale, the fit error of N6's V_GS moves further from the
+current where it was taken. It stays open with model_drift.
+
 Mirror sweep short of the solver's range
 ----------------------------------------
 

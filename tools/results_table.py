@@ -1,5 +1,5 @@
-"""Types out the results table of the README from two signoff runs' spec/values.csv, schematic and extracted,
-and the model's own figures from the model bench's runs: results_table.py SCHEMATIC EXTRACTED CONFIG MODEL_RUNS."""
+"""Types out the results table of the README from a signoff run's spec/values.csv and the model's own figures
+from the same run's model bench: results_table.py VALUES CONFIG MODEL_RUNS."""
 
 import csv
 import sys
@@ -66,17 +66,16 @@ def model_cell(row, model, corner):
 
 
 def main():
-    schematic, extracted, config = read(sys.argv[1]), read(sys.argv[2]), Path(sys.argv[3])
-    model = model_figures(sys.argv[4])
+    extracted, config = read(sys.argv[1]), Path(sys.argv[2])
+    model = model_figures(sys.argv[3])
     rows = []
     for path in (config.parent / "brovt.limits.toml", config):
         rows += tomllib.loads(path.read_text()).get("spec", [])
-    heads = [f"{corner} {kind}" for corner in CORNERS for kind in ("mod", "sch", "ext")]
+    heads = [f"{corner} {kind}" for corner in CORNERS for kind in ("mod", "ext")]
     print("| Row | Limit | Unit | " + " | ".join(heads) + " |")
     print("|---|---|---|" + "---|" * len(heads))
     for row in rows:
-        cells = [part for corner in CORNERS for part in
-                 [model_cell(row, model, corner)] + [cell(row, found, corner) for found in (schematic, extracted)]]
+        cells = [part for corner in CORNERS for part in (model_cell(row, model, corner), cell(row, extracted, corner))]
         name = row["name"] + " (stretch)" * row.get("stretch", False)
         print(f"| {name} | {limits(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
 

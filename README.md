@@ -19,35 +19,44 @@ Every block is transistors from the PDK. The core (ptat_core and out_pair) is dr
 
 ## Results
 
-Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit 78909b2 (`bash .ci/run` with HOME empty and ../shared beside the clone, which ran `signoff run signoff/brovt.toml` on the extracted core with the start-up and the outlets as schematics and ended SIGNOFF PASS). The sch columns come from `signoff sim signoff/brovt.toml` of every bench with `--schematic` on commit a2e67fc, whose cells are those of 78909b2. The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extracted core. The table was typed out by tools/results_table.py from the two runs' spec/values.csv and the model bench's logs.
+Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit 544a47a (`bash .ci/run` with HOME empty and ../shared beside the clone, which ran `signoff run signoff/brovt.toml` on the extracted core with the start-up and the outlets as schematics and ended SIGNOFF OPEN, with model_drift the one open row). The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extracted core. The table was typed out by tools/results_table.py from the run's spec/values.csv and the model bench's logs.
 
-| Row | Limit | Unit | tt mod | tt sch | tt ext | ss_cold mod | ss_cold sch | ss_cold ext | ff_hot mod | ff_hot sch | ff_hot ext |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tc_trimmed | <= 100 | ppm/C | 7.298 | 16.26 | 10.77 | 2.633 | 12.81 | 6.471 | 24.65 | 34.7 | 28.4 |
-| tc_trimmed_mismatch | <= 100 | ppm/C | - | 19.91 | 12.95 | - | 14.05 | 6.666 | - | 42.98 | 36.81 |
-| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 19.91 | 12.95 | - | 14.05 | 6.666 | - | 42.98 | 36.81 |
-| psrr_100hz | >= 34 | dB | - | 60.35 | 60.7 | - | 61.13 | 60.76 | - | 54.09 | 55.48 |
-| psrr_100khz | >= 20 | dB | - | 26.6 | 25.07 | - | 25.97 | 24.57 | - | 27.19 | 25.48 |
-| line_regulation | <= 20 | mV/V | - | 0.3508 | 0.3578 | - | 0.3581 | 0.3803 | - | 0.4203 | 0.405 |
-| supply_current | <= 22 | uA | - | 8.65 | 8.655 | n/a | n/a | n/a | n/a | n/a | n/a |
-| startup_time | <= 50 | us | - | 28.37 | 31.93 | - | 35.62 | 40.59 | - | 25.92 | 27.96 |
-| startup_release | <= 10 | nA | - | 0.01463 | 0.01295 | - | 0.009599 | 0.008733 | - | 0.02336 | 0.02129 |
-| headroom | >= 50 | mV | n/a | n/a | n/a | - | 113 | 101.6 | n/a | n/a | n/a |
-| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | n/a | - | 0.8572 | 0.8463 | - | 0.8767 | 0.8676 |
-| loop_phase_margin | >= 45 | deg | - | 51.7 | 50.66 | - | 50.2 | 49.29 | - | 53.39 | 52.22 |
-| model_agreement | <= 5 | mV | 0.7247 | 1.745 | 0.7247 | 0.6427 | 1.687 | 0.6427 | 0.5994 | 1.565 | 0.5994 |
-| function_typical | <= 150 | ppm/C | 18.82 | 16.26 | 14.78 | n/a | n/a | n/a | n/a | n/a | n/a |
-| function_corners | >= 0.5 and <= 1.1 | V | 0.7342 | 0.7339 | 0.734 | 0.749 | 0.7488 | 0.7486 | 0.7233 | 0.724 | 0.7239 |
-| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7127 | 0.7165 | 0.7127 | 0.706 | 0.7104 | 0.706 | 0.7194 | 0.7197 | 0.7194 |
-| outlet_current | >= 3 and <= 7 | uA | - | 6.203 | 6.156 | - | 3.922 | 3.913 | - | 6.561 | 6.539 |
-| startup_reaches_final | <= 1 | % | - | 1.14e-05 | 5.194e-06 | - | 6.558e-06 | 3.225e-05 | - | 1.813e-05 | 6.102e-06 |
-| headroom_corners | >= 50 | mV | n/a | n/a | n/a | - | 68.07 | 67.07 | - | 56.11 | 56.23 |
-| startup_end_codes | <= 50 | us | - | 35.8 | 36.99 | - | 42.96 | 44.47 | - | 35.29 | 33.9 |
-| trim_meter_shift | <= 0.5 | mV | - | 0.1052 | 0.1032 | - | 0.1065 | 0.1058 | - | 0.1053 | 0.1059 |
-| output_path_peak | <= 0.8 |  | - | 0.7234 | 0.7231 | - | 0.7198 | 0.7196 | - | 0.727 | 0.7266 |
-| seeded_solutions | <= 1 | mV | - | 0.007548 | 0.00829 | - | 0.002692 | 0.002718 | - | 0.006471 | 0.00676 |
-
-The rows are the specification's, as locked, and the project's own: outlet_current, startup_reaches_final, trim_meter_shift, output_path_peak, seeded_solutions, headroom_corners and startup_end_codes. Every row is met on the extracted core and on the schematic at every corner, and signoff/pending lists no open item. Up to commit 6b61c56 the schematic's pg legs were 1 um units where the drawn fingers are 2 um, and its outlets read 17% low; the schematic now has the drawn fingers (doc/failures.rst). In the CI run the least headroom margins on the extracted core are 101.6 mV at ss_cold and -20 C (the 16-unit trim leg's cascode), 67.1 mV at ss and 120 C (the upper half of SD's sink), 272.0 mV at ff and -20 C (the same) and 56.2 mV at ff_hot and 120 C (the upper half of SD). Over the 21 runs of each corner the trim bench chose codes 13 to 19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot. The CI run took 9.3 minutes alone on 8 cores, and its benches took 2614 s in sum.
+| Row | Limit | Unit | tt mod | tt ext | ss_cold mod | ss_cold ext | ff_hot mod | ff_hot ext |
+|---|---|---|---|---|---|---|---|---|
+| tc_trimmed | <= 100 | ppm/C | 9.145 | 10.63 | 10.23 | 6.52 | 30.63 | 28.23 |
+| tc_trimmed_mismatch | <= 100 | ppm/C | - | 12.96 | - | 6.752 | - | 36.6 |
+| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 12.96 | - | 6.752 | - | 36.6 |
+| psrr_100hz | >= 34 | dB | - | 60.7 | - | 60.76 | - | 55.48 |
+| psrr_100khz | >= 20 | dB | - | 25.07 | - | 24.57 | - | 25.48 |
+| line_regulation | <= 20 | mV/V | - | 0.3581 | - | 0.3803 | - | 0.405 |
+| supply_current | <= 22 | uA | - | 8.655 | n/a | n/a | n/a | n/a |
+| startup_time | <= 50 | us | - | 31.93 | - | 40.59 | - | 27.96 |
+| startup_release | <= 10 | nA | - | 0.01332 | - | 0.008626 | - | 0.02044 |
+| headroom | >= 50 | mV | n/a | n/a | - | 101.6 | n/a | n/a |
+| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | - | 0.8463 | - | 0.8676 |
+| loop_phase_margin | >= 45 | deg | - | 84.03 | - | 84.26 | - | 83.59 |
+| model_agreement | <= 5 | mV | 2.742 | 2.742 | 2.91 | 2.91 | 2.117 | 2.117 |
+| function_typical | <= 150 | ppm/C | 26.84 | 14.8 | n/a | n/a | n/a | n/a |
+| function_corners | >= 0.5 and <= 1.1 | V | 0.7324 | 0.734 | 0.7481 | 0.7486 | 0.7218 | 0.7239 |
+| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7127 | 0.7127 | 0.706 | 0.706 | 0.7195 | 0.7195 |
+| outlet_current | >= 3 and <= 7 | uA | - | 6.156 | - | 3.913 | - | 6.538 |
+| startup_reaches_final | <= 1 | % | - | 5.45e-06 | - | 3.198e-05 | - | 4.465e-06 |
+| headroom_corners | >= 50 | mV | n/a | n/a | - | 67.07 | - | 56.22 |
+| startup_end_codes | <= 50 | us | - | 36.99 | - | 44.47 | - | 33.9 |
+| trim_meter_shift | <= 0.5 | mV | - | 0.1032 | - | 0.1059 | - | 0.106 |
+| output_path_peak | <= 0.8 |  | - | 0.7231 | - | 0.7196 | - | 0.7266 |
+| closed_loop_peaking | <= 1 | dB | - | 0 | - | 0 | - | 0 |
+| seeded_solutions | <= 1 | mV | - | 0.008295 | - | 0.003734 | - | 0.006784 |
+| model_drift | <= 0.5 | mV | - | 1.78 | - | 2.366 | - | 1.501 |
+| model_counts | <= 0 |  | - | 0 | - | 0 | - | 0 |
+| pd_current | <= 200 | nA | - | 24.23 | - | 6.968 | - | 108.2 |
+| pd_current_stretch (stretch) | <= 10 | nA | - | 0.398 | n/a | n/a | n/a | n/a |
+| pd_vref | <= 10 | mV | - | 0.01936 | - | 0.00491 | - | 0.07969 |
+| pd_outlet | <= 1 | nA | - | 0.2599 | - | 0.2266 | - | 0.3078 |
+| wakeup_time | <= 50 | us | - | 28.41 | - | 34.94 | - | 25.88 |
+| wakeup_mismatch | <= 50 | us | - | 23.37 | - | 31.01 | - | 19.97 |
+| pd_pulses | <= 50 | us | - | 17.98 | - | 23.26 | - | 15.7 |
+| pd_ramp | <= 1 | nA | - | 0.1468 | - | 0.1248 | - | 0.1709 |
 
 ## Pins
 
