@@ -29,22 +29,29 @@ sim: $(VENV)/.done netlists
 	signoff sim signoff/brovt.toml $(SIMS) --corner tt --samples 0
 	@cat build/signoff/brovt.sim.$$(echo $(SIMS) | tr ' ' '+')/spec/table.md
 
-DRAWN := cells/core.spice cells/ptat_core.spice cells/out_pair.spice
+layout: build/layout/brovt.gds
 
-layout: build/layout/core.gds
-
-build/layout/core.gds: layout/core.py $(DRAWN) | $(VENV)/.done
+build/layout/core.gds: layout/core.py layout/parts.py cells/core.spice cells/ptat_core.spice cells/out_pair.spice | $(VENV)/.done
 	$(PYTHON) layout/core.py
+
+build/layout/startup.gds: layout/startup.py layout/parts.py cells/startup.spice | $(VENV)/.done
+	$(PYTHON) layout/startup.py
+
+build/layout/outlets.gds: layout/outlets.py layout/parts.py cells/outlets.spice | $(VENV)/.done
+	$(PYTHON) layout/outlets.py
+
+build/layout/brovt.gds: layout/brovt.py build/layout/core.gds build/layout/startup.gds build/layout/outlets.gds | $(VENV)/.done
+	$(PYTHON) layout/brovt.py
 
 views: build/views/brovt.lef
 
 build/views/%.lef: build/layout/%.gds cells/%.spice views/lef.py | $(VENV)/.done
 	$(PYTHON) -m views.lef $< $* cells/$*.spice $@
 
-doc/core_layout.png: build/layout/core.gds tools/layout_png.py | $(VENV)/.done
-	$(PYTHON) tools/layout_png.py build/layout/core.gds core $@
+doc/brovt_layout.png: build/layout/brovt.gds tools/layout_png.py | $(VENV)/.done
+	$(PYTHON) tools/layout_png.py build/layout/brovt.gds brovt $@
 
-signoff: $(VENV)/.done netlists layout
+signoff: $(VENV)/.done netlists layout views
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
