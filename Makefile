@@ -36,6 +36,12 @@ layout: build/layout/core.gds
 build/layout/core.gds: layout/core.py $(DRAWN) | $(VENV)/.done
 	$(PYTHON) layout/core.py
 
+build/layout/startup.gds: layout/startup.py layout/parts.py cells/startup.spice | $(VENV)/.done
+	$(PYTHON) layout/startup.py
+
+build/layout/outlets.gds: layout/outlets.py layout/parts.py cells/outlets.spice | $(VENV)/.done
+	$(PYTHON) layout/outlets.py
+
 doc/core_layout.png: build/layout/core.gds tools/layout_png.py | $(VENV)/.done
 	$(PYTHON) tools/layout_png.py build/layout/core.gds core $@
 
