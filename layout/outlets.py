@@ -101,7 +101,7 @@ poly_contact(top, BX + 4290, UB_PAD)
 top.rect("npc", BX + 290, 12600, BX + 8290, 12970)
 
 # xnodoff
-right, pins = fingers(top, 35000, 7000, ["od", (500, "pd"), "vss"], 1000, "n")
+fingers(top, 35000, 7000, ["od", (500, "pd"), "vss"], 1000, "n")
 
 # p-tap ring and its ties
 low = db.Box(300, 400, W - 300, 14780)
@@ -244,4 +244,5 @@ top.wire("met1", 35540, 8385, 36400, 8385, 320)
 top.stack(36400, 8385, 1, 3)
 top.wire("met3", 36400, 8385, W - 1000, 8385, 300)
 
-print(write(layout, "outlets"))
+write(layout, "outlets")
+print(f"wrote build/layout/outlets.gds: {W / 1000:g} by {H / 1000:g} um")

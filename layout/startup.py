@@ -3,9 +3,11 @@
 # switches, beside the 16 by 16 um kick capacitor.
 # the replica (xmr) and hysteresis (xmh1) fingers share their sx drains and alternate their
 # sources in the order abba abba, so the two sit side by side about one centre.
-# the sc mirror has its diode between the two halves' common source, and the 24 injection-limit
-# units form one row with their diode at its end; the two pull-up stacks share one poly column.
-# the capacitor is beside the devices, over none of them.
+# the sc mirror's diode sits between its two halves, and the 24 injection-limit units form one
+# row with their diode at its end.
+# the pull-up stacks are folded, one device to a row, under one poly column, because a row of
+# eight devices of l 20 is four times the cell's width; xkp lies next to the xpu it copies.
+# the capacitor is beside the devices and over none of them.
 
 import klayout.db as db
 
@@ -39,11 +41,12 @@ def drop(sheet, x, y1, y2, width=260):
 layout = new_layout()
 top = Sheet(layout, "startup")
 
-# row a: xoffvr, the sc mirror (xmv1, xmv2) and its diode xnsc, tops at 5360
+# row a: xoffvr, then xmv1, the diode xnsc and xmv2, tops at 5360
 A_PADS = 5745
 fingers(top, 1130, 4360, ["vref", (500, "pd"), "vss"], 1000, "n")
-fingers(top, 2490, 1360, ["sv", (8000, "sc"), "vss", (8000, "sc"), "sv"], 4000, "n")
-fingers(top, 19630, 4360, ["vss", (8000, "sc"), "sc"], 1000, "n")
+fingers(top, 2490, 1360, ["sv", (8000, "sc"), "vss"], 4000, "n")
+fingers(top, 11350, 4360, ["vss", (8000, "sc"), "sc"], 1000, "n")
+fingers(top, 20210, 1360, ["vss", (8000, "sc"), "sv"], 4000, "n")
 
 # row b: replica (sv) and hysteresis (sh) sources in the order abba abba, drains on sx
 B_PADS = 11785
@@ -120,7 +123,7 @@ X_PD, X_SY, X_SC, X_KB, X_SX, X_PG = 1700, 16500, 19400, 20050, 20700, 21350
 X_SI, X_TAB = 29840, 32300
 
 # vss: sources down to the ring
-for x, y in ((2060, 4320), (10920, 1320), (19780, 4320), (33870, 12560), (32000, 10600)):
+for x, y in ((2060, 4320), (10930, 1320), (11500, 4320), (20360, 1320), (33870, 12560), (32000, 10600)):
     drop(top, x, 405, y)
 for x in (23620, 26480):
     drop(top, x, 10940, 10600)
@@ -129,11 +132,11 @@ top.via1(32000, 10600)
 top.wire("met2", 23620, 10600, 32000, 10600, 280)
 
 # row a wiring: sc bar over the mirror gates, sv joins row b, vref out on the left
-drop(top, 28060, 5400, A_PADS)
-top.wire("met1", 6780, A_PADS, 28060, A_PADS, 320)
-for x in (2640, 19200):
+drop(top, 19790, 5400, A_PADS)
+top.wire("met1", 6780, A_PADS, 24500, A_PADS, 320)
+for x in (2640, 28650):
     top.via1(x, 2360)
-top.wire("met2", 2640, 2360, 19200, 2360, 280)
+top.wire("met2", 2640, 2360, 28650, 2360, 280)
 top.rect("met1", 2510, 5360, 2690, 6400)
 
 # row b wiring: sx, sv and sh tracks, extended to the switches
@@ -215,7 +218,8 @@ top.rect("met3", X_TAB - 200, 6800, X_TAB + 200, CAP.bottom)
 # pdb: the capacitor's top plate on met4, down to xpdn and to xpdp and xoffpg
 top.stack(25700, 11190, 1, 4)
 top.rect("met3", 25450, 10940, 25950, 11440)
-top.wire("met4", 25700, 11190, 25700, CAP.bottom + 400, 400)
+top.wire("met4", 25700, 11190, 35000, 11190, 400)
+top.wire("met4", 35000, 11190, 35000, CAP.bottom + 400, 400)
 top.rect("met1", 17510, P_PADS - 160, 18680, P_PADS + 160)
 drop(top, 18610, 17450, P_PADS, 140)
 top.stack(18610, 16700, 1, 4)
@@ -267,4 +271,5 @@ for net, y, x in (("vsi", 12800, 37000), ("pd", 11000, 37500)):
     top.wire("met3", x, y, W - 500, y, 300)
     top.label("met3", net, W - 500, y)
 
-print(write(layout, "startup"))
+write(layout, "startup")
+print(f"wrote build/layout/startup.gds: {W / 1000:g} by {H / 1000:g} um")
