@@ -30,9 +30,12 @@ def models(header=None):
 
 
 def upper_levels():
-    """cells/core.spice and cells/brovt.spice, less any level that the bench netlist already holds (an extracted core)."""
+    """cells/core.spice and cells/brovt.spice, less any level that the bench netlist already holds (an extracted
+    core), and neither once it holds brovt itself (one extraction of the whole)."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     held = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+    if "brovt" in held:
+        return []
     return [ROOT / f"cells/{name}.spice" for name in ("core", "brovt") if name not in held]
 
 

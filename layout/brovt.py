@@ -49,11 +49,12 @@ def stub(sheet, net, pad, x, origin):
 
 def trunk(sheet, x, ends, top=None):
     """A met4 trunk at x joining the stub ends given, with a via3 pair at each, and on to y top if asked."""
-    ys = [y for _, y in ends] + ([top] if top is not None else [])
-    sheet.rect("met4", x - TRUNK // 2, min(ys) - TRUNK // 2, x + TRUNK // 2, max(ys) + TRUNK // 2)
+    ys = [y for _, y in ends]
+    high = top if top is not None else max(ys) + TRUNK // 2
+    sheet.rect("met4", x - TRUNK // 2, min(ys) - TRUNK // 2, x + TRUNK // 2, high)
     for _, y in ends:
         sheet.rect("met3", x - TRUNK // 2, y - STUB // 2, x + TRUNK // 2, y + STUB // 2)
-        for dx in (-170, 170):
+        for dx in (-250, 250):
             sheet.via3(x + dx, y)
 
 
