@@ -10,7 +10,7 @@ import klayout.db as db
 
 from parts import Sheet, fingers, new_layout, ring, ring_straps, write
 
-W, H = 39420, 42200
+W, H = 35600, 42200
 RAIL = 1500
 
 
@@ -33,7 +33,7 @@ def poly_contact(sheet, x, y):
 layout = new_layout()
 top = Sheet(layout, "outlets")
 
-BX = 29250   # the cascode bias sinks, right of the sink rows
+BX, BY_LOW = 29800, 4400   # the cascode bias sinks, right of the sink rows
 
 # sinks: five rows of one dummy, two islands of two units and one dummy
 SX, SY, ROW = 1130, 1800, 2400
@@ -64,7 +64,7 @@ for r, y in enumerate(rows):
         xs = [x for x, letter in zip(drains, plan[r]) if net_of[letter] == net] + [spine[net]]
         top.wire("met2", min(xs), ys, max(xs), ys, 280)
         top.via2(spine[net], ys)
-top.rect("nsdm", SX - 125, SY - 125, BX + 8705, sink_top + 125)
+top.rect("nsdm", SX - 125, SY - 125, 33805, sink_top + 125)
 
 # poly columns: units contacted on top, dummies below
 for x in columns:
@@ -82,45 +82,48 @@ for x in grounds:
 for left, right in ((grounds[0], grounds[1]), (grounds[4], grounds[5])):
     top.wire("met1", left, SY - 385, right, SY - 385, 320)
 OD_BAR = sink_top + 385
-top.wire("met1", columns[0] + UNIT // 2, OD_BAR, 36990, OD_BAR, 320)
+top.wire("met1", columns[0] + UNIT // 2, OD_BAR, 33970, OD_BAR, 320)
 top.via2(spine["od"], rows[2] + track["od"])
 top.wire("met3", spine["od"], rows[2] + track["od"], spine["od"], OD_BAR, 300)
 top.stack(spine["od"], OD_BAR, 1, 3)
 for net in ("isink1", "isink2"):
     top.wire("met3", spine[net], rows[0] + track[net], spine[net], rows[-1] + track[net], 300)
 
-# cascode bias sinks: one poly column of l 8 across two rows, gate on ub
-bias_rows = {"vcas": 10000, "ub": 11400}
-for y in bias_rows.values():
-    top.rect("diff", BX, y, BX + 8580, y + 1000)
-    contacts(top, BX + 150, y, y + 1000)
-    contacts(top, BX + 8430, y, y + 1000)
-top.rect("poly", BX + 290, 9870, BX + 8290, 12950)
-UB_PAD = 12785
-poly_contact(top, BX + 4290, UB_PAD)
-top.rect("npc", BX + 290, 12600, BX + 8290, 12970)
+# cascode bias sinks, turned so that their l of 8 runs up: xncbds (ub) on the left, xncbss (vcas)
+# on the right, sources at the bottom, gate pad at the left
+for x in (BX, BX + 1400):
+    top.rect("diff", x, BY_LOW, x + 1000, BY_LOW + 8580)
+    for y in (BY_LOW, BY_LOW + 8290):
+        top.cuts("licon", x + 60, y + 60, x + 940, y + 230, 170, 170)
+        top.rect("li", x - 10, y + 40, x + 1010, y + 250)
+        top.cuts("mcon", x + 60, y + 60, x + 940, y + 230, 170, 190)
+        top.rect("met1", x - 10, y, x + 1010, y + 290)
+top.rect("poly", BX - 130, BY_LOW + 290, BX + 2530, BY_LOW + 8290)
+UB_PAD = BY_LOW + 4290
+top.rect("poly", BX - 600, UB_PAD - 200, BX - 130, UB_PAD + 200)
+poly_contact(top, BX - 385, UB_PAD)
+top.rect("npc", BX - 570, UB_PAD - 185, BX - 200, UB_PAD + 185)
 
 # xnodoff
-fingers(top, 35000, 7000, ["od", (500, "pd"), "vss"], 1000, "n")
+fingers(top, 32600, 7000, ["od", (500, "pd"), "vss"], 1000, "n")
 
 # p-tap ring and its ties
 low = db.Box(300, 400, W - 300, 14780)
 ring(top, low, "p")
 ring_straps(top, low)
 
-# bias sink wiring
-top.wire("met1", BX + 150, UB_PAD, BX + 4290, UB_PAD, 320)
-top.rect("met1", BX + 20, 12400, BX + 280, UB_PAD)
-top.rect("met1", BX + 20, 405, BX + 280, 11040)
-top.rect("met1", BX + 8300, 12360, BX + 8560, 14775)
-top.stack(BX + 8430, 10500, 1, 3)
-top.stack(BX + 150, UB_PAD, 1, 3)
+# bias sink wiring: sources down to the ring, the ub diode from its pad to its drain
+UB_TOP, VCAS_TOP = (BX + 500, BY_LOW + 8435), (BX + 1900, BY_LOW + 8435)
+top.rect("met1", BX - 10, BY_LOW, BX + 2410, BY_LOW + 290)
+top.rect("met1", BX + 370, 405, BX + 630, BY_LOW)
+top.rect("met1", BX - 515, UB_PAD, BX - 255, UB_TOP[1] + 145)
+top.rect("met1", BX - 515, UB_TOP[1] - 145, BX + 500, UB_TOP[1] + 145)
 
 # xnodoff wiring: od up to the bar on met2, pd out on met3, vss down to the ring
-top.via1(35150, 7500)
-top.wire("met2", 35150, 7500, 35150, OD_BAR, 280)
-top.via1(35150, OD_BAR)
-top.rect("met1", 35800, 405, 36060, 8040)
+top.via1(32750, 7500)
+top.wire("met2", 32750, 7500, 32750, OD_BAR, 280)
+top.via1(32750, OD_BAR)
+top.rect("met1", 33400, 405, 33660, 8040)
 
 # pg leg: three columns of l 10 over nine rows of w 2, dummies at the corners (0, 0) and (8, 2)
 AX, AY, PITCH = 1330, 18520, 2500
@@ -134,7 +137,7 @@ for r, y in enumerate(leg_rows):
     top.rect("diff", AX, y, AX + 31140, y + 2000)
     for x, net in zip(strip_x, leg[r]):
         contacts(top, x, y, y + 2000)
-    cascode = [XP + 150, XP + 2710, XP + 5270] if r < 2 else []
+    cascode = [XP + 150] if r < 8 else []
     for net, height in (("vdd", 500), ("ox", 1500)):
         xs = [x for x, name in zip(strip_x, leg[r]) if name == net] + cascode * (net == "ox")
         for x in xs:
@@ -165,12 +168,11 @@ fingers(top, XP, BY, ["xb", (1050, "vcas"), "vcas"], 420, "p", lvt=True)
 top.rect("npc", AX + 10280, BY + 1200, AX + 31140, AY - 200)
 
 # cascode
-fingers(top, XP, AY, ["ox", (1000, "vcas"), "od", (1000, "vcas"), "ox", (1000, "vcas"), "od", (1000, "vcas"), "ox"],
-        5000, "p", lvt=True)
+fingers(top, XP, AY, ["ox", (1000, "vcas"), "od"], 20000, "p", lvt=True)
 
 # n-well with its tap ring
-top.rect("psdm", AX - 125, BY - 125, XP + 5420 + 125, leg_top + 125)
-top.rect("lvtn", AX - 180, BY - 180, XP + 5420 + 180, leg_top + 180)
+top.rect("psdm", AX - 125, BY - 125, XP + 1630 + 125, leg_top + 125)
+top.rect("lvtn", AX - 180, BY - 180, XP + 1630 + 180, leg_top + 180)
 high = db.Box(300, 15360, W - 300, 41900)
 ring(top, high, "n")
 ring_straps(top, high)
@@ -197,27 +199,29 @@ top.wire("met1", gate_x[2] + 5000, PG_LOW, strip_x[3], PG_LOW, 320)
 top.rect("met1", strip_x[3] - 130, BY + 1000, strip_x[3] + 130, PG_LOW)
 top.wire("met1", strip_x[3], BY + 200, XP + 150, BY + 200, 320)
 
-# vcas: the bias diode, the cascode gates and the sink drain
-top.wire("met1", XP + 815, BY + 805, XP + 1480, BY + 805, 320)
+# vcas: the bias diode, the cascode gates and the sink drain, on met3 right of the cascode
+X_VCAS = XP + 1830
+top.wire("met1", XP + 815, BY + 805, X_VCAS - 30, BY + 805, 320)
 top.rect("met1", XP + 1350, BY + 420, XP + 1610, BY + 805)
-top.wire("met1", XP + 790, AY + 5385, XP + 4630, AY + 5385, 320)
-top.stack(XP + 1480, BY + 210, 1, 3)
-top.stack(XP + 1480, AY + 5385, 1, 3)
-top.wire("met3", BX + 8430, 10500, XP + 1480, 10500, 300)
-top.wire("met3", XP + 1480, 10500, XP + 1480, AY + 5385, 300)
+top.wire("met1", XP + 790, AY + 20385, X_VCAS - 30, AY + 20385, 320)
+top.stack(X_VCAS, BY + 805, 1, 3)
+top.stack(X_VCAS, AY + 20385, 1, 3)
+top.stack(*VCAS_TOP, 1, 3)
+top.wire("met3", VCAS_TOP[0], VCAS_TOP[1], X_VCAS, VCAS_TOP[1], 300)
+top.wire("met3", X_VCAS, VCAS_TOP[1], X_VCAS, AY + 20385, 300)
 
-# od: the cascode drains down to the sink bar
-top.wire("met2", XP + 1430, AY + 2750, XP + 3990, AY + 2750, 280)
-top.via1(XP + 1430, AY + 2750)
-top.via1(XP + 3990, AY + 2750)
-top.via2(XP + 3990, AY + 2750)
-top.wire("met3", XP + 3990, OD_BAR, XP + 3990, AY + 2750, 300)
-top.via2(XP + 3990, OD_BAR)
-top.via1(XP + 3990, OD_BAR)
+# od: the cascode drain down to the sink bar
+X_OD = XP + 1100
+top.via1(XP + 1430, AY + 3000)
+top.wire("met2", X_OD, AY + 3000, XP + 1430, AY + 3000, 280)
+top.via2(X_OD, AY + 3000)
+top.wire("met3", X_OD, OD_BAR, X_OD, AY + 3000, 300)
+top.stack(X_OD, OD_BAR, 1, 3)
 
 # ub: the bias sink diode up to xpcbs1
-top.wire("met3", BX + 150, UB_PAD, BX + 150, 15500, 300)
-top.wire("met3", BX + 150, 15500, strip_x[1], 15500, 300)
+top.stack(BX - 385, UB_PAD + 1700, 1, 3)
+top.wire("met3", BX - 385, UB_PAD + 1700, BX - 385, 15500, 300)
+top.wire("met3", BX - 385, 15500, strip_x[1], 15500, 300)
 top.wire("met3", strip_x[1], 15500, strip_x[1], BY + 500, 300)
 top.stack(strip_x[1], BY + 500, 1, 3)
 
@@ -240,9 +244,9 @@ top.stack(950, PG_LOW, 2, 3)
 top.wire("met3", 950, PG_LOW, 1000, PG_LOW, 300)
 top.wire("met3", spine["isink1"], 2150, W - 1000, 2150, 300)
 top.wire("met3", spine["isink2"], 3900, W - 1000, 3900, 300)
-top.wire("met1", 35540, 8385, 36400, 8385, 320)
-top.stack(36400, 8385, 1, 3)
-top.wire("met3", 36400, 8385, W - 1000, 8385, 300)
+top.wire("met1", 33140, 8385, 34000, 8385, 320)
+top.stack(34000, 8385, 1, 3)
+top.wire("met3", 34000, 8385, W - 1000, 8385, 300)
 
 write(layout, "outlets")
 print(f"wrote build/layout/outlets.gds: {W / 1000:g} by {H / 1000:g} um")
