@@ -367,11 +367,12 @@ and the Magic netlist; the model, rebuilt from the model bench's block
 sweeps and rerun with its constants changed; and the loops and the
 start-up, rerun on the extracted netlist. The table gives each case, the
 fix that is now in the design or the work that carries it, and what covers
-it. Cases D1 to D5 are fixed. Cases D6 to D10 are open and are carried by the drawing of the whole
-reference (brovt architecture, section "The whole reference drawn"), and
-D11 by the sizing of the sensing pair for the process monitor (section
-"Sensing pair for the process monitor"). Each stays in the open items until
-it is built.
+it. Cases D1 to D5 were fixed with the power-down pin, and D6 to D10 by
+the drawing of the whole reference (brovt architecture, section "The whole
+reference drawn"), in which every block is drawn by a short script of its
+own. D11 is carried by the sizing of the sensing pair for the process
+monitor (section "Sensing pair for the process monitor") and stays in the
+open items until it is built.
 
 .. list-table::
    :header-rows: 1
@@ -448,37 +449,50 @@ it is built.
        core's edge, with 13 met4 lines over SD's well and fewer over SA's,
        and no substrate tap near them. Their offset is the largest term of
        vref's spread.
-     - Open. SA and SD with the same neighbours, mirrored or cross-coupled,
-       no wiring over either well or the same over both, and a substrate
-       ring around the pair and its sinks.
-     - open item D6
+     - Fixed. layout/core.py draws one side in its well ring as one cell
+       and places it twice, mirrored about the pair's axis, so both wells
+       carry the same metal and have the same neighbours. Their sinks lie
+       in one row below them (B A D D B A A D and a dummy), where A and D
+       share a centroid on the axis, and one substrate ring holds the
+       wells and the sinks. No met3 or met4 crosses either well.
+     - layout/core.py, lvs of the drawn whole
    * - D7
      - The MIM capacitor CB lies over the pg array's right end, over parts
        of P2, PF and an output-leg finger, and nb's stub runs over the
        column's fingers.
-     - Open. CB and the start-up's kick capacitor beside the devices, never
-       over a matched device.
-     - open item D7
+     - Fixed. CB sits at the core's lower left corner beside the sinks'
+       ring, and the start-up's kick capacitor at the start-up's upper
+       right, each over no device.
+     - layout/core.py, layout/startup.py
    * - D8
      - Every dummy is capped at 2 um of length, four sites of the pg array
        are empty, and the pg dummies are tied to pg.
-     - Open. Dummies copy their unit's width and length, every site is
-       filled, PMOS dummies sit on vdd and NMOS dummies on vss.
-     - open item D8
+     - Fixed. Every dummy copies its unit (the pg array's end columns of
+       l 10, the chain's 5 by 3 units, the sinks' self-cascode unit, the
+       pair's l 2 fingers, the outlets' pg and sink units), every site of
+       the pg array is filled, and the pg array's dummies sit on vdd and
+       the NMOS dummies on vss. The pair's dummies sit on their own well's
+       net (ea or ed), because p+ on vdd in a well at ea would be forward
+       biased.
+     - layout/core.py, layout/outlets.py
    * - D9
      - The PNP array has no dummy ring or outer guard ring, its collectors
        are strapped on one edge, base contacts differ between corner, edge
        and centre units, and metal crosses Q2 and the top row only.
-     - Open. A ring of dummy units or a full guard ring, collectors strapped
-       on four sides, equal contacts, and no wiring over the array unless
-       the same over every unit.
-     - open item D9
+     - Fixed. The nine units sit in a p-tap guard ring that abuts the
+       outer units, so every unit has the same collector strip on all four
+       sides, and the ring is strapped on met1 all round. Every unit has
+       the same met1 base ring and the same four met2 lines (ea, ed, bc,
+       bq) over its row, with two vias to each of its own nets.
+     - layout/core.py, lvs, fault centre_emitter_on_ed
    * - D10
      - layout/core.py is a 1030-line generator with a netlist reader, role
        inference, packers, a router and a floorplan search.
-     - Open. A short script per drawn block with explicit placement and
-       hand-drawn wiring.
-     - open item D10
+     - Fixed. layout/core.py (455 lines), layout/startup.py (275),
+       layout/outlets.py (252) and layout/brovt.py (139) place every device
+       and draw every wire explicitly, with small helpers in
+       layout/parts.py (229) for fingers, rings, vias and the kit's PNP.
+     - the scripts
    * - D11
      - Untrimmed vref spreads by 8.5 to 8.8 mV (sigma over the trim bench's
        20 samples) against 10 to 15 mV between the corners, so a single part
@@ -527,6 +541,7 @@ run each case.
      - The start-up, the outlets and the rails add 4,300 to 6,100 um2 to the
        core, so an aim of 15,000 um2 for the whole conflicts with the core's
        own 12,000 um2 bar.
-     - Open. The whole aims at 17,000 um2 with the core at its bar. Carried
-       by the drawing of the whole reference.
-     - open item E3
+     - Fixed. The whole aims at 17,000 um2 with the core at its bar, and
+       the drawn whole is 15,895 um2 with a core of 10,827 um2 (signoff
+       run of signoff/drawn.toml on commit f154699).
+     - brovt_area and core_area in the drawn whole's configuration

@@ -358,3 +358,29 @@ Once m and k_E were taken as functions of the core current, the mirror
 block's sweep of 0.5 to 2 uA no longer covered the 0.25 to 4 uA over which
 the model's solver brackets the current, and the model failed at the
 bracket's ends. The sweep now runs from 0.2 to 4.2 uA.
+
+Top cell's via pairs too close
+------------------------------
+
+The first top cell joined each met3 stub to its met4 trunk with two via3s
+0.34 um apart, which left 0.14 um between cuts against the 0.2 um of
+via3.2; both DRC decks flagged nine places. The pairs now sit 0.5 um apart.
+
+Schematic core beside the extracted whole
+-----------------------------------------
+
+Once brovt was one flat extraction, the benches that read the netlist still
+appended cells/core.spice as a level above it, so the model found the
+schematic's core, which holds no PNP, and failed with no pnp group. A bench
+now appends no upper level when the netlist holds brovt itself.
+
+Faults of the schematic alone
+-----------------------------
+
+The faults on the outlets' diode, the outlets' clamp and N4 changed only
+cells/generate.py. With the whole drawn, the rows simulate the extraction,
+which such a patch leaves as it was, so only LVS would see the slip. Each
+fault now changes the schematic and the layout alike. A first try at one
+diode unit drew the second unit with its drain and source on vss and its
+gate on od, which LVS does not drop as a dummy, so the schematic now types
+that unit the same way.
