@@ -139,9 +139,8 @@ Electrical characteristics
 --------------------------
 
 Each figure is the worst at that corner over its temperatures and mismatch
-samples. The ext columns hold figures of the extracted core from the CI run
-named in the table's source line, which simulates the extracted core with the
-start-up and the outlets as schematics. The model columns hold the model's
+samples. The ext columns hold figures of the extraction of the whole drawn
+reference from the CI run named in the table's source line. The model columns hold the model's
 prediction of the same figure where it makes one (see Model), and a dash
 where it does not. n/a marks a row that is not held at that corner.
 
@@ -914,9 +913,43 @@ vdd, and against the outlet pin's voltage from 0.3 V to vdd at 27 C, at
 the three corners (outlets bench, CI run of commit 78909b2, extracted
 core). Solid lines are isink1 and dashed lines isink2.
 
-.. image:: core_layout.png
-   :alt: layout of the core
+Layout
+------
 
-The drawn core (ptat_core and out_pair) as layout/core.py draws it, pictured
-by tools/layout_png.py. Its area is 10581 um2 (core_area in the CI run of
-commit 78909b2, signoff/core.toml).
+.. image:: brovt_layout.png
+   :alt: layout of the whole reference
+
+The whole reference as layout/brovt.py places it, pictured by
+tools/layout_png.py: the core on the left, the start-up above the outlets
+in a column on the right, vdd and vss as met3 rails along the top and
+bottom tied down the right side on met4, and pg, nb and vref crossing the
+channel between core and column on met4. In the CI run of commit f154699
+(signoff/drawn.toml) the whole is 183.0 by 86.8 um, 15895 um2 against
+17000 um2, with the core's cell 129.1 by 83.8 um, 10827 um2 against
+12000 um2, and it passes drc, lvs and the LEF check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Part
+     - Matching as drawn
+   * - pg mirror
+     - Every leg in fingers of two units, point-symmetric about the
+       array's centre, every site filled, dummies of the unit on vdd
+   * - Sensing pair
+     - Each side in its own well, one drawing placed twice and mirrored
+       about the pair's axis, with the same metal over both wells, the
+       sinks in one row with a common centroid, one substrate ring
+   * - N4, N4c, N6
+     - One row of units in one orientation, every chain's centroid at the
+       middle, a dummy of the unit at each end
+   * - PNPs
+     - 3 by 3 with Q2 in the centre, in a p-tap guard ring that abuts the
+       outer units, the same base ring and the same lines over every unit
+   * - CB and the kick capacitor
+     - Beside the devices, over none of them
+
+Magic's extraction of the whole gave these wiring capacitances in the same
+run: nb 141 fF, pg 868 fF, vref 49 fF, ea 570 fF and ed 657 fF, of which
+267 fF lies between ea and ed.

@@ -2,7 +2,7 @@
 
 brovt is a resistorless, amplifier-free voltage reference for the bias and monitor block of an optical-link transceiver, built on the SKY130 open PDK. Its output vref sits near the zero-kelvin extrapolated threshold of nfet_01v8, so it also serves as an on-chip process monitor. Two pnp_05v5 devices at a 1:8 emitter ratio place V_T ln 8 across an nfet_01v8 in deep triode (N4), which sets a PTAT current. A multiple m of that current feeds the diode-connected nfet_01v8 N6, whose gate voltage is vref: the threshold plus a PTAT overdrive that cancels the threshold's negative slope. Five static pins trim m, and two sinks of about 5 uA carry copies of the core current to the laser driver and the receiver. A power-down pin pd turns the whole reference off and wakes it again without a supply ramp.
 
-Every block is transistors from the PDK. The core (ptat_core and out_pair) is drawn, and every row of the specification is simulated on its extraction, with the start-up and the outlets as schematics. A Python model (model/) rebuilds vref(T) from the derivation with constants from block simulations of the same netlist, and doc/datasheet.rst is the reference manual, with the two-temperature trim procedure. brovt has no logic, since the trim code arrives on five static pins, so it has no RTL, flow or logic fault, and signoff prints logic as not applicable.
+Every block is transistors from the PDK. The whole reference is drawn, block by block, and every row of the specification is simulated on the extraction of the whole. A Python model (model/) rebuilds vref(T) from the derivation with constants from block simulations of the same netlist, and doc/datasheet.rst is the reference manual, with the two-temperature trim procedure. brovt has no logic, since the trim code arrives on five static pins, so it has no RTL, flow or logic fault, and signoff prints logic as not applicable.
 
 ```
             vdd ───────┬──────────────┬──────────────┬───────────────┐
@@ -19,44 +19,46 @@ Every block is transistors from the PDK. The core (ptat_core and out_pair) is dr
 
 ## Results
 
-Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit 544a47a (`bash .ci/run` with HOME empty and ../shared beside the clone, which ran `signoff run signoff/brovt.toml` on the extracted core with the start-up and the outlets as schematics and ended SIGNOFF OPEN, with model_drift the one open row). The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extracted core. The table was typed out by tools/results_table.py from the run's spec/values.csv and the model bench's logs.
+Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit f154699 (`bash .ci/run` with HOME empty and ../shared beside the clone, 1003 s), which ran `signoff run signoff/brovt.toml` on the extraction of the whole drawn reference and ended SIGNOFF OPEN, with model_drift the one open row, and `signoff run signoff/drawn.toml`, which ended SIGNOFF PASS. The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extraction. The table was typed out by tools/results_table.py from the run's spec/values.csv and the model bench's logs.
 
 | Row | Limit | Unit | tt mod | tt ext | ss_cold mod | ss_cold ext | ff_hot mod | ff_hot ext |
 |---|---|---|---|---|---|---|---|---|
-| tc_trimmed | <= 100 | ppm/C | 9.145 | 10.63 | 10.23 | 6.52 | 30.63 | 28.23 |
-| tc_trimmed_mismatch | <= 100 | ppm/C | - | 12.96 | - | 6.752 | - | 36.6 |
-| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 12.96 | - | 6.752 | - | 36.6 |
-| psrr_100hz | >= 34 | dB | - | 60.7 | - | 60.76 | - | 55.48 |
-| psrr_100khz | >= 20 | dB | - | 25.07 | - | 24.57 | - | 25.48 |
-| line_regulation | <= 20 | mV/V | - | 0.3581 | - | 0.3803 | - | 0.405 |
-| supply_current | <= 22 | uA | - | 8.655 | n/a | n/a | n/a | n/a |
-| startup_time | <= 50 | us | - | 31.93 | - | 40.59 | - | 27.96 |
-| startup_release | <= 10 | nA | - | 0.01332 | - | 0.008626 | - | 0.02044 |
+| tc_trimmed | <= 100 | ppm/C | 10.25 | 11.73 | 6.155 | 6.297 | 31.47 | 29.13 |
+| tc_trimmed_mismatch | <= 100 | ppm/C | - | 14 | - | 6.793 | - | 35.55 |
+| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 14 | - | 6.793 | - | 35.55 |
+| psrr_100hz | >= 34 | dB | - | 60.59 | - | 60.75 | - | 55.27 |
+| psrr_100khz | >= 20 | dB | - | 26.23 | - | 25.49 | - | 26.72 |
+| line_regulation | <= 20 | mV/V | - | 0.3658 | - | 0.3861 | - | 0.4172 |
+| supply_current | <= 22 | uA | - | 8.654 | n/a | n/a | n/a | n/a |
+| startup_time | <= 50 | us | - | 29.66 | - | 38.51 | - | 25.54 |
+| startup_release | <= 10 | nA | - | 0.0125 | - | 0.009473 | - | 0.01546 |
 | headroom | >= 50 | mV | n/a | n/a | - | 101.6 | n/a | n/a |
-| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | - | 0.8463 | - | 0.8676 |
-| loop_phase_margin | >= 45 | deg | - | 84.03 | - | 84.26 | - | 83.59 |
-| model_agreement | <= 5 | mV | 2.742 | 2.742 | 2.91 | 2.91 | 2.117 | 2.117 |
-| function_typical | <= 150 | ppm/C | 26.84 | 14.8 | n/a | n/a | n/a | n/a |
+| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | - | 0.8467 | - | 0.8683 |
+| loop_phase_margin | >= 45 | deg | - | 84.05 | - | 84.34 | - | 83.57 |
+| model_agreement | <= 5 | mV | 2.74 | 2.74 | 2.908 | 2.908 | 2.119 | 2.119 |
+| function_typical | <= 150 | ppm/C | 26.67 | 14.79 | n/a | n/a | n/a | n/a |
 | function_corners | >= 0.5 and <= 1.1 | V | 0.7324 | 0.734 | 0.7481 | 0.7486 | 0.7218 | 0.7239 |
-| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7127 | 0.7127 | 0.706 | 0.706 | 0.7195 | 0.7195 |
-| outlet_current | >= 3 and <= 7 | uA | - | 6.156 | - | 3.913 | - | 6.538 |
-| startup_reaches_final | <= 1 | % | - | 5.45e-06 | - | 3.198e-05 | - | 4.465e-06 |
-| headroom_corners | >= 50 | mV | n/a | n/a | - | 67.07 | - | 56.22 |
-| startup_end_codes | <= 50 | us | - | 36.99 | - | 44.47 | - | 33.9 |
-| trim_meter_shift | <= 0.5 | mV | - | 0.1032 | - | 0.1059 | - | 0.106 |
+| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7146 | 0.7146 | 0.7081 | 0.7081 | 0.7207 | 0.7207 |
+| outlet_current | >= 3 and <= 7 | uA | - | 6.161 | - | 3.913 | - | 6.542 |
+| startup_reaches_final | <= 1 | % | - | 7.742e-06 | - | 2.101e-06 | - | 7.504e-06 |
+| headroom_corners | >= 50 | mV | n/a | n/a | - | 67.04 | - | 56.25 |
+| startup_end_codes | <= 50 | us | - | 36.28 | - | 43.67 | - | 33.26 |
+| trim_meter_shift | <= 0.5 | mV | - | 0.1031 | - | 0.1057 | - | 0.1058 |
 | output_path_peak | <= 0.8 |  | - | 0.7231 | - | 0.7196 | - | 0.7266 |
 | closed_loop_peaking | <= 1 | dB | - | 0 | - | 0 | - | 0 |
-| seeded_solutions | <= 1 | mV | - | 0.008295 | - | 0.003734 | - | 0.006784 |
-| model_drift | <= 0.5 | mV | - | 1.78 | - | 2.366 | - | 1.501 |
+| seeded_solutions | <= 1 | mV | - | 0.008206 | - | 0.006696 | - | 0.006725 |
+| model_drift | <= 0.5 | mV | - | 1.778 | - | 2.365 | - | 1.503 |
 | model_counts | <= 0 |  | - | 0 | - | 0 | - | 0 |
-| pd_current | <= 200 | nA | - | 24.23 | - | 6.968 | - | 108.2 |
-| pd_current_stretch (stretch) | <= 10 | nA | - | 0.398 | n/a | n/a | n/a | n/a |
-| pd_vref | <= 10 | mV | - | 0.01936 | - | 0.00491 | - | 0.07969 |
+| pd_current | <= 200 | nA | - | 24.18 | - | 6.938 | - | 108.1 |
+| pd_current_stretch (stretch) | <= 10 | nA | - | 0.3956 | n/a | n/a | n/a | n/a |
+| pd_vref | <= 10 | mV | - | 0.01923 | - | 0.004806 | - | 0.07946 |
 | pd_outlet | <= 1 | nA | - | 0.2599 | - | 0.2266 | - | 0.3078 |
-| wakeup_time | <= 50 | us | - | 28.41 | - | 34.94 | - | 25.88 |
-| wakeup_mismatch | <= 50 | us | - | 23.37 | - | 31.01 | - | 19.97 |
-| pd_pulses | <= 50 | us | - | 17.98 | - | 23.26 | - | 15.7 |
-| pd_ramp | <= 1 | nA | - | 0.1468 | - | 0.1248 | - | 0.1709 |
+| wakeup_time | <= 50 | us | - | 27.71 | - | 34.24 | - | 25.17 |
+| wakeup_mismatch | <= 50 | us | - | 21.14 | - | 29.03 | - | 17.54 |
+| pd_pulses | <= 50 | us | - | 17.67 | - | 22.94 | - | 15.42 |
+| pd_ramp | <= 1 | nA | - | 0.08782 | - | 0.06921 | - | 0.1329 |
+
+Against the CI run of commit 544a47a, which simulated the extracted core with the start-up and the outlets as schematics with estimated wire loads, the whole extraction moved the rows little. The start-up and wake-up times fell by 0.7 to 2.5 us (startup_time 40.59 to 38.51 us and startup_end_codes 44.47 to 43.67 us at ss_cold), psrr_100khz rose by about 1 dB at every corner (24.57 to 25.49 dB at ss_cold), tc_trimmed at tt rose from 10.63 to 11.73 ppm/C, and pd_ramp fell from 0.15 to 0.09 nA at tt. Every other row moved by less than 1 % of its value, or by less than 0.01 of its unit.
 
 ## Pins
 
@@ -138,41 +140,56 @@ The bench finally runs .noise on the transistors of the whole reference at the c
 
 ## Layout
 
-The core (ptat_core and out_pair) is drawn by layout/core.py with klayout.db into build/layout/core.gds, and `make layout` runs it. The script reads the device lists from cells/ptat_core.spice and cells/out_pair.spice each time, so a change of counts or sizes there is drawn without editing it, and it reads the PDK's fixed PNP cell when it runs. It draws the core with pg arrays of four to eight columns and keeps the smallest that it can wire.
+The whole reference is drawn by four short scripts with klayout.db, each placing its devices and drawing its wires explicitly: layout/core.py (ptat_core and out_pair), layout/startup.py, layout/outlets.py and layout/brovt.py, the top cell. layout/parts.py holds the small helpers that they share (a row of fingers, a tap ring, via stacks, a MIM capacitor, the kit's PNP cell read from $PDK_ROOT, and a GDS writer without timestamps). `make layout` writes build/layout/brovt.gds, and a rerun gives the same GDS byte for byte.
 
-![core layout](doc/core_layout.png)
+![brovt layout](doc/brovt_layout.png)
 
-| Region | Contents |
-|---|---|
-| pg well, top | the pg legs (PF, P1, P2, the output base leg, the trim legs and the bias legs) in rows of two-unit fingers, each pair of fingers at point-symmetric places about the array's centre, with a dummy at each row end and well-tap strips between rows, and the MIM capacitor CB over its right end |
-| nfet well, bottom left | the sinks in one row of self-cascode units (one lower finger and two upper fingers of 8 um on a shared diffusion) in common-centroid order with dummies, NF in fingers of 8 um, N4, N4c and N6 interdigitated in one row with every chain's centroid at the middle and a dummy at each end, and the trim inverters' nfets with the cascode-bias mirror |
-| sensing wells, above the nfets | SA with SAU and SD with SDU side by side, each pair in a well tied to its source, in fingers of 8 um with a dummy gate at each end |
-| small pfet well, beside them | the cascodes in a row of mirrored halves with dummies at its ends, and a row of the switches, the cascode-bias diodes and the trim inverters' pfets |
-| pnp array, bottom right | the nine units in 3 by 3, Q2 in the centre |
+| Block | Place | Matching |
+|---|---|---|
+| pg array (core, top) | across the core's upper half | PF, P1, P2, the output legs and the bias legs in rows of two-finger islands, the lower half turned by 180 degrees into the upper, so every leg is point-symmetric about the centre and ea and ed swap places across it; every site filled, end columns of dummies that copy the l 10 unit, on vdd |
+| sensing pair (core) | below the pg array | SA with SAU and SD with SDU, each side in its own well drawn once and placed twice mirrored about the pair's axis, so both wells have the same neighbours and metal; their sinks in one row below (B A D D B A A D and a dummy), A and D sharing a centroid on the axis; one substrate ring around wells and sinks |
+| resistor chains (core) | one row beside the pair | N6 N4c N4 N4c N4 N6 N4 N6 N4c, one orientation, every chain's centroid at the middle, a dummy of the 5 by 3 unit at each end |
+| PNPs (core) | lower right of the core | 3 by 3 with Q2 in the centre, inside a p-tap guard ring that abuts the outer units, so every unit has the same collector on four sides; the same base ring and the same four met2 lines over every unit |
+| CB (core) | lower left corner | beside the devices, over none of them |
+| start-up | top of the column right of the core | replica and hysteresis fingers alternated a b b a on shared sx drains, the sc mirror's diode between its halves, the 24 injection-limit units in one row, the pull-up stacks folded under one poly column, the kick capacitor beside the devices |
+| outlets | bottom of the column | the 25 pg fingers in a 3 by 9 grid, point-symmetric with dummies of the unit on vdd at the two spare corners; the diode and the two sinks interleaved over five rows so that each sink's centroid lies within 0.21 um of the diode's, with dummies of the unit on vss |
+| top cell | around the blocks | vdd and vss as met3 rails along the top and bottom, tied down the right side by met4 rails; pg, nb and vref cross the channel between core and column on met4 trunks; trim0 to trim4 on the left edge, vsi, isink1, isink2 and pd on the right edge, vref on the top edge (met4), each labelled |
 
-Every block has its own guard ring, and the pg array's outer well-tap strips are the top and bottom of its ring. Each row brings its terminals out on met2 tracks. Nets between rows and blocks run on met3 stubs joined by met4 lines, and every port, with bq, bc, ea and ed, is labelled on that wiring in the top cell. A rerun of `make layout` gives the same GDS byte for byte.
+The blocks use li to met3 inside, and met4 only for the MIM top plates, the start-up's kick-capacitor feed and the top cell's trunks in the gaps, so no wiring of the top cell crosses a matched device.
 
-signoff/brovt.toml gives the core its layout, so every row of the specification simulates the extracted core. signoff/core.toml signs the drawn core off alone, at the three corners, with the start-up and the outlets beside it as schematics (benches/vref.sp), since the core alone has a zero-current solution. LVS compares the layout with cells/core.spice, cells/ptat_core.spice and cells/out_pair.spice. The figures below are from the clean-clone CI run of commit 78909b2.
+signoff/brovt.toml gives brovt its layout with every block's schematic, so every row of the specification simulates the extraction of the whole. signoff/drawn.toml signs the drawn whole off alone: drc, lvs against cells/brovt.spice and the five blocks' schematics, pex, the LEF abstract, one row on vref, and the areas.
 
 | Row or check | Result |
 |---|---|
 | drc, KLayout deck and Magic | no violation |
-| lvs | match |
-| faults, centre_pnp_swapped | caught by lvs |
-| core_vref (0.5 to 1.1 V) | 0.7340 V at tt, 0.7486 V at ss_cold, 0.7239 V at ff_hot |
-| core_area (at most 12000 um2) | 10581 um2 (135.5 by 78.1 um) |
+| lvs against the six schematics | match |
+| lef, views/brovt.lef | pins on their nets' metal, all metal covered; rebuilt equal to the committed view |
+| fault centre_emitter_on_ed | caught by lvs |
+| whole_vref (0.5 to 1.1 V) | 0.7340 V at tt, 0.7486 V at ss_cold, 0.7239 V at ff_hot |
+| core_area (at most 12000 um2), the core's cell inside brovt | 10827 um2 (129.1 by 83.8 um) |
+| brovt_area (at most 17000 um2) | 15895 um2 (183.0 by 86.8 um) |
 
-In the extraction of the CI run of commit 78909b2, Magic gave 2739 fF of wiring capacitance in all, summed over the capacitors of build/signoff/brovt/netlists/core.spice. On the main nets it was as follows.
+The figures are from the clean-clone CI run of commit f154699. In its extraction of the whole, Magic gave 3372 fF of wiring capacitance in all, summed over the capacitors of build/signoff/brovt/netlists/brovt.spice. On the main nets it was as follows.
 
 | Net | Wiring capacitance | Largest part |
 |---|---|---|
-| ea | 365 fF | 163 fF to ed |
-| ed | 382 fF | 163 fF to ea |
-| nb | 150 fF | 29 fF to pg |
-| pg | 552 fF | 215 fF to vdd |
-| vref | 58 fF | 21 fF to vss |
+| nb | 141 fF | 35 fF to vss |
+| pg | 868 fF | 244 fF to obx |
+| vref | 49 fF | 18 fF to vss |
+| ea | 570 fF | 267 fF to ed |
+| ed | 657 fF | 267 fF to ea |
 
-Most of the coupling between ea and ed comes from the pg array, where the drain tracks of P1 and P2 run side by side on met2 across nine rows.
+Most of the coupling between ea and ed comes from the pg array, where their drain tracks run side by side on met2 along every row, and pg's largest parts are to the output base leg's node obx and to vdd, whose met2 track and strips also run along every row of the array, between pg's gate bars.
+
+## Views
+
+| View | Built by | Use |
+|---|---|---|
+| views/brovt.lef | views/lef.py from build/layout/brovt.gds (`make views`); committed, and held equal to the built one by signoff's rebuilt check | place-and-route abstract: CLASS BLOCK, each port on the metal under its label, every other metal as obstruction |
+| views/brovt.v | by hand | Verilog stub of the ports in the subcircuit's order, with vdd, vss and vsi behind USE_POWER_PINS, for a digital top level |
+| views/brovt.sym | by hand | xschem symbol whose pins are in the subcircuit's order |
+
+tests/test_views.py reads the stub with Yosys and compares its ports with cells/brovt.spice, and netlists a one-instance schematic (tests/cases/brovt_instance.sch) through the symbol with xschem with HOME empty and compares the instance's pin order.
 
 ## Sign-off
 
@@ -181,7 +198,8 @@ The project needs the `signoff` command of this machine, which judges every row 
 | Command | What it does |
 |---|---|
 | `make sim` | runs every bench but tracking (which compares ss and ff with tt), noise, model and seeds at tt without mismatch, and prints the typical table |
-| `make layout` | draws the core into build/layout/core.gds |
+| `make layout` | draws the core, the start-up and the outlets and places them in build/layout/brovt.gds |
+| `make views` | writes the LEF abstract into build/views/brovt.lef |
 | `make test` | draws the core, runs the unit tests and `signoff run` on every configuration in signoff/, and prints each bench's run time, the trim codes chosen per corner, the model's spread and codes against the trim bench's samples, and the open items |
 | `make crossings` | runs the shortest bench of each block at the crossings of the specification's ranges, outside CI (doc/crossings.rst) |
 | `make codes` | runs the model and the whole reference at all 32 codes at the three corners, outside CI, into build/model (recorded in the datasheet) |
@@ -189,14 +207,14 @@ The project needs the `signoff` command of this machine, which judges every row 
 | `make tables` | types out the datasheet's tables into doc/tables/ from a signoff run (RUN_DIR) and build/model, outside CI |
 | `.ci/run` | installs what the project uses and calls `make test` |
 
-`signoff sim signoff/brovt.toml BENCH --corner tt` runs one bench while designing. The planted faults are patches that signoff applies to a copy:
+`signoff sim signoff/brovt.toml BENCH --corner tt` runs one bench while designing. The planted faults are patches that signoff applies to a copy. A fault that guards a row of the specification changes the schematic and the layout alike, so LVS still matches and only that row can catch it:
 
 | Fault | Slip | Must fail |
 |---|---|---|
-| tests/faults/outlet_one_diode_unit.patch | the outlets' reference diode typed out with one unit | outlet_current |
-| tests/faults/outlet_clamp_gate_on_vss.patch | the outlets' power-down clamp typed with its gate on vss, so the sinks copy the reference leg's leakage in power-down | pd_outlet |
-| tests/faults/n4_one_unit_short.patch | N4 typed out with two units in series, so K4/K6 is 1.5 | model_agreement |
-| tests/faults/centre_pnp_swapped.patch | the centre PNP's base and emitter straps swapped in the layout | lvs |
+| tests/faults/outlet_one_diode_unit.patch | the outlets' second diode unit typed and drawn with its drain on vss | outlet_current |
+| tests/faults/outlet_clamp_gate_on_vss.patch | the outlets' power-down clamp typed and drawn with its gate on vss, so the sinks copy the reference leg's leakage in power-down | pd_outlet |
+| tests/faults/n4_one_unit_short.patch | N4's middle unit typed and drawn with its source on its drain, so two units remain in series and K4/K6 is 1.5 | model_agreement |
+| tests/faults/centre_emitter_on_ed.patch | the centre PNP's emitter vias drawn onto the ed line | lvs |
 
 brovt has no logic, so there is no logic fault, and signoff reports its logic checks as not applicable.
 
@@ -208,6 +226,6 @@ brovt has no logic, so there is no logic fault, and signoff reports its logic ch
 | doc/datasheet.rst | the reference manual: function, pins, characteristics, model, outlets, start-up, trim procedure, simulation and plots |
 | doc/failures.rst | design failures met in simulation, with cause and fix |
 | doc/crossings.rst | the runs at the crossings of the specification's ranges |
-| doc/core_layout.png | the drawn core, drawn from the GDS by tools/layout_png.py (`make doc/core_layout.png`) |
+| doc/brovt_layout.png | the drawn whole, drawn from the GDS by tools/layout_png.py (`make doc/brovt_layout.png`) |
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
