@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brovtmeas import MeasureError, read_table, read_values, settle_time
+from brovtmeas import MeasureError, overshoot_pct, read_table, read_values, settle_time
 from brovtmeas.seeds import FALLBACK
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -24,3 +24,4 @@ print(f"settle_us = {settle * 1e6:.6g}")
 print(f"inject_na = {np.mean(injected[tail]) * 1e9:.6g}")
 print(f"final_error_pct = {error:.6g}")
 print(f"peak_v = {np.max(vref):.6g}")
+print(f"peak_pct = {overshoot_pct(vref, final):.6g}")

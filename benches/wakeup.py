@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from brovtmeas import MeasureError, last_fall, read_table, read_values, settle_time
+from brovtmeas import MeasureError, last_fall, overshoot_pct, read_table, read_values, settle_time
 from brovtmeas.seeds import FALLBACK
 
 folder = Path(os.environ["SIGNOFF_DIR"])
@@ -25,6 +25,6 @@ peak = np.max(vref[awake])
 
 print(f"wakeup_us = {wakeup * 1e6:.6g}")
 print(f"peak_v = {peak:.6g}")
-print(f"peak_pct = {(peak - final) / final * 100:.6g}")
+print(f"peak_pct = {overshoot_pct(vref[awake], final):.6g}")
 print(f"inject_na = {np.mean(injected[tail]) * 1e9:.6g}")
 print(f"final_error_pct = {abs(vref[-1] - final) / final * 100:.6g}")

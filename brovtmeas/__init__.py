@@ -7,7 +7,7 @@ from brovtmeas.headroom import least_margin
 from brovtmeas.loops import describe, loop_figures, loop_summary, peaking_db, read_run, return_ratio, worst_peaking
 from brovtmeas.records import read_table, read_values
 from brovtmeas.seeds import largest_distance, op_route, settled_level
-from brovtmeas.settle import last_fall, settle_time
+from brovtmeas.settle import last_fall, overshoot_pct, settle_time
 from brovtmeas.threshold import cc_threshold
 from brovtmeas.trim import best_code, neighbours, predict_code
 
@@ -30,6 +30,7 @@ __all__ = [
     "read_table",
     "read_values",
     "return_ratio",
+    "overshoot_pct",
     "settle_time",
     "settled_level",
     "worst_peaking",

@@ -57,3 +57,14 @@ def last_fall(times, values, level):
     index = int(falls[-1])
     fraction = (level - values[index]) / (values[index + 1] - values[index])
     return float(times[index] + fraction * (times[index + 1] - times[index]))
+
+
+def overshoot_pct(values, final):
+    """How far the record's peak stands above the final value, in percent of it; zero if it never passes it."""
+    values = series(values, "values")
+    if values.size < 2:
+        raise MeasureError("a record of fewer than two points has no peak")
+    final = scalar(final, "final")
+    if final <= 0:
+        raise MeasureError(f"final value {final:g} must be positive")
+    return float(max(np.max(values) - final, 0.0) / final * 100)

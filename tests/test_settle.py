@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from brovtmeas import MeasureError
-from brovtmeas.settle import last_fall, settle_time
+from brovtmeas.settle import last_fall, overshoot_pct, settle_time
 
 TAU = 200e-9
 STEP = 1e-9
@@ -147,3 +147,27 @@ def test_wakeup_from_the_release():
 def test_last_fall_refuses_garbled_records(times, values):
     with pytest.raises(MeasureError):
         last_fall(times, values, 0.9)
+
+
+def test_overshoot_of_a_known_peak():
+    assert overshoot_pct([0.0, 0.5, 0.88, 0.81, 0.8], 0.8) == pytest.approx(10.0)
+    assert overshoot_pct([0.0, 0.5, 0.96, 0.8], 0.8) == pytest.approx(20.0)
+
+
+def test_no_overshoot_is_zero():
+    assert overshoot_pct([0.0, 0.4, 0.79, 0.8], 0.8) == 0.0
+
+
+def test_overshoot_of_a_ringing_record_takes_its_highest_peak():
+    times = np.linspace(0, 10e-6, 2001)
+    values = 0.8 * (1 - np.exp(-times / 1e-6) * np.cos(2 * np.pi * times / 2e-6))
+    expected = (np.max(values) - 0.8) / 0.8 * 100
+    assert overshoot_pct(values, 0.8) == pytest.approx(expected)
+    assert 30 < expected < 50
+
+
+@pytest.mark.parametrize("values, final", [([0.8], 0.8), ([0.1, float("nan"), 0.8], 0.8), ([0.1, 0.8], 0.0),
+                                           ([0.1, 0.8], -0.8), ([], 0.8)])
+def test_overshoot_rejects_bad_input(values, final):
+    with pytest.raises(MeasureError):
+        overshoot_pct(values, final)
