@@ -384,3 +384,62 @@ fault now changes the schematic and the layout alike. A first try at one
 diode unit drew the second unit with its drain and source on vss and its
 gate on od, which LVS does not drop as a dummy, so the schematic now types
 that unit the same way.
+
+Supply rejection at 100 kHz short of 30 dB
+------------------------------------------
+
+The stretch row psrr_100khz_stretch asks for 30 dB at every corner and
+temperature, against 25.49 dB at ss_cold and -20 C. The path was found by
+adding ideal capacitors to the psrr bench's deck at ss_cold and -20 C, on
+the extraction of the whole at commit dccd2e4 (the same drawing as the CI
+run of commit f154699), one variant at a time:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Variant
+     - psrr at 100 kHz (dB)
+     - psrr at 1 kHz (dB)
+   * - as drawn
+     - 25.49
+     - 55.67
+   * - 20 pF from pg to vdd
+     - 31.52
+     - 55.66
+   * - 20 pF from nb to vss
+     - 30.57
+     - 50.52
+   * - 20 pF more on vref
+     - 29.86
+     - 55.68
+   * - 1 pF from nb to vdd
+     - 11.86
+     - 41.45
+
+pg follows vdd to within 0.35 dB at 100 kHz, so the rest of the V_SG
+ripple on the pg mirror sets the figure, with nb's coupling close behind.
+Three attempts with capacitors that could be drawn were run the same way:
+2 pF from pg to vdd gave 26.28 dB, 2 pF from nb to vss 26.68 dB, and both
+27.38 dB; 5 pF on each gave 29.72 dB. At the MIM's 2 fF/um2 the 10 pF of
+the last one takes about 5,000 um2, while the whole has about 1,100 um2
+left under its 17,000 um2 aim, so the row stays unmet at 25.49 dB, and
+the design keeps its loop margins as they are.
+
+Curvature after trim at ff_hot
+------------------------------
+
+The stretch row tc_trimmed_curvature_stretch asks for 25 ppm/C over the
+samples, against 35.55 ppm/C at ff_hot in the CI run of commit f154699,
+where the trimmed curves bend up above 80 C. In ``make codes`` on commit
+544a47a the extracted curve at ff_hot and code 13 rises 3.09 mV above a
+quadratic fitted from -20 to 70 C by 120 C, and the model's curve 2.59 mV,
+so the model holds the mechanism. Of the model's inputs in the same CI
+run's block sweeps at ff_hot, the sensing pair's offset leaves its line
+from -20 to 70 C by 0.60 mV at 120 C (from -0.32 mV at 70 C to -1.21 mV),
+which the output gain of about 4.5 turns into about 2.7 mV of vref. ΔV_EB
+leaves its line by only 0.03 mV and the PNPs' base currents fall smoothly.
+The mechanism is the pair's offset drift at high temperature. No sizing
+attempt was run on it here, because the pair and its sinks are being
+resized for the process monitor first, and the row stays unmet at
+35.55 ppm/C.
