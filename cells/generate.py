@@ -25,8 +25,8 @@ SINK_BIAS_DIODES = 2
 SINK_UNITS_PAIR = 3
 SINK_W, SINK_L = 8, 4
 SINK_UPPER_W, SINK_UPPER_L = 16, 2
-PAIR_W, PAIR_L = 24, 2
-PAIR_UPPER_W, PAIR_UPPER_L = 64, 2
+PAIR_W, PAIR_L = 40, 2
+PAIR_UPPER_W, PAIR_UPPER_L = 48, 2
 OUT_BASE_UNITS = 85
 TRIM_BITS = 5
 N4_SERIES = 3
@@ -99,7 +99,8 @@ def ptat_core():
               *chain("n4c_", "bc", "vref", N4_SERIES, "copy of n4 in the base of q2"), ""]
     lines += ["* sensing pair, each side a self-cascode in its own well",
               mos("sa", "na", "sg", "ea", "ea", "pfet_01v8_lvt", PAIR_W, PAIR_L, "the lower halves sit at one vsd on both sides"),
-              mos("sau", "nb", "sg", "na", "ea", "pfet_01v8_lvt", PAIR_UPPER_W, PAIR_UPPER_L),
+              mos("sau", "nb", "sg", "na", "ea", "pfet_01v8_lvt", PAIR_UPPER_W, PAIR_UPPER_L,
+                  "five lower fingers to six upper, since the lower half carries most of the offset"),
               mos("sd", "nd", "sg", "ed", "ed", "pfet_01v8_lvt", PAIR_W, PAIR_L),
               mos("sdu", "sg", "sg", "nd", "ed", "pfet_01v8_lvt", PAIR_UPPER_W, PAIR_UPPER_L)]
     for side, node in (("a", "nb"), ("d", "sg")):

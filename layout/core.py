@@ -120,7 +120,7 @@ def contact(s, x1, x2, y):
 
 # sensing pair, each side a self-cascode in its own well
 # the sinks sit in one row of one orientation, where both sides share a centroid on the pair's axis
-HALF = ["ea", "na", "ea", "na", "nb", "na", "nb", "na", "nb", "na", "nb", "na"]
+HALF = ["ea", "na", "ea", "na", "ea", "na", "nb", "na", "nb", "na", "nb", "na"]
 SINKS = "BADDBAADx"
 SINK_NETS = {"B": ("yb", "nbias", "nbias"), "A": ("ysa", "nb", "nbias"), "D": ("ysd", "sg", "nbias"), "x": ("vss",) * 3}
 SINK_PITCH = 9420
