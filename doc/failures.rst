@@ -443,3 +443,47 @@ The mechanism is the pair's offset drift at high temperature. No sizing
 attempt was run on it here, because the pair and its sinks are being
 resized for the process monitor first, and the row stays unmet at
 35.55 ppm/C.
+
+Process monitor's spread short of 5 mV
+--------------------------------------
+
+The stretch row monitor_sigma asks for a sigma of untrimmed vref at
+mid-scale and 27 C of at most 5 mV over the 20 mismatch samples. A hand
+estimate from the kit's mismatch constants (10.9 mV um for
+pfet_01v8_lvt's threshold against 3.4 mV um for nfet_01v8) at the pair's
+operating point put about 91 % of the pair term's variance in the pair
+itself, mostly in its lower halves SA and SD, and little in the sinks, so
+the sinks are not the first place for area where offset is concerned. Two
+attempts were run at tt, each sigma over the trim bench's 20 samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt, sizes a side
+     - Sigma of vref_mid_v
+     - Run
+   * - as before: SA 24/2 in 3 fingers, SAU 64/2 in 8; sinks 8/4 under
+       16/2, three a side
+     - 5.29 mV schematic, 8.07 mV extraction; the model bench's 30 seeds
+       predict 8.36 mV
+     - ``signoff sim signoff/brovt.toml trim --corner tt --samples 20``
+       with and without ``--schematic``, commit 8ffde28
+   * - A: sinks and bias diodes 12/6 under 24/3, pair as before
+     - 5.04 mV schematic (5 % less)
+     - the same with ``--schematic``; not drawn, since the sinks' row is
+       already the core's full width
+   * - B: SA 40/2 in 5 fingers, SAU 48/2 in 6, sinks as before, the same
+       gate area
+     - 3.91 mV schematic, 7.83 mV extraction; the model bench predicts
+       5.95 mV, with the pair's offset sigma down from 1.69 to 1.05 mV
+     - the same, and ``model --corner tt``, commit 6592bea
+
+Attempt B is kept and drawn: the same eleven gates a side with five in
+the lower half, which carries most of the offset. The schematic and the
+extraction draw different random samples, so their sigmas differ by more
+than the 16 % standard error of 20 samples, and the model bench's 30 seeds
+track the row better. Reaching 5 mV would need a pair offset near 0.8 mV,
+about 1.7 times the pair's present gate area, and the room for it (about
+6 um of height under the whole's aim) lies only behind every row above the
+pair, so the row stays unmet with attempt B's figures.
