@@ -371,8 +371,8 @@ it. Cases D1 to D5 were fixed with the power-down pin, and D6 to D10 by
 the drawing of the whole reference (brovt architecture, section "The whole
 reference drawn"), in which every block is drawn by a short script of its
 own. D11 is carried by the sizing of the sensing pair for the process
-monitor (section "Sensing pair for the process monitor") and stays in the
-open items until it is built.
+monitor (section "Sensing pair for the process monitor"), which went part
+of the way, and stays in the open items with its best figure.
 
 .. list-table::
    :header-rows: 1
@@ -498,9 +498,13 @@ open items until it is built.
        20 samples) against 10 to 15 mV between the corners, so a single part
        cannot tell its corner. The sensing pair and its sinks give 7.1 mV
        of the 7.8 mV predicted.
-     - Open. Sinks, then the pair, sized for offset within the area bar and
-       drawn as in D6.
-     - open item D11
+     - In part. The pair's offset, not the sinks', dominates (Design
+       failures, "Process monitor's spread short of 5 mV"), so each side
+       now has five of its eleven gates in the lower half at the same
+       area, drawn as in D6. The model bench predicts 5.95 mV at tt,
+       against the stretch aim of 5 mV, which would need about 1.7 times
+       the pair's gate area.
+     - stretch row monitor_sigma, open item D11
 
 Review of the power-down plan
 -----------------------------
@@ -533,10 +537,10 @@ run each case.
      - The terms of vref's spread other than the sensing pair already sum
        to 3.2 mV, and a pair offset of 0.5 mV would need about 8,400 um2 of
        gate, more than the core's 12,000 um2 holds.
-     - Open. An aim near 5 mV sigma, sinks first, as a stretch row, with
-       the datasheet saying what a single part's reading can tell.
-       Carried by the sizing of the sensing pair for the process monitor.
-     - open item E2
+     - An aim near 5 mV sigma as a stretch row, with the datasheet
+       saying what a single part's reading can tell (section "Process
+       monitor"). The aim is missed (see D11).
+     - stretch row monitor_sigma
    * - E3
      - The start-up, the outlets and the rails add 4,300 to 6,100 um2 to the
        core, so an aim of 15,000 um2 for the whole conflicts with the core's
