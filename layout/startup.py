@@ -248,6 +248,38 @@ for x, y in ((11560, 18260), (18030, 16370), (19390, 16370), (21350, 16950)):
 top.rect("met1", PX + 20200, stack_rows[8], PX + 20460, stack_rows[7] + 420)
 top.wire("met1", PX + 20330, stack_rows[7], 22755, stack_rows[7], 320)
 
+# limit starve: xks1 (vref) and xks2 (nb, lvt) at the bottom right, tied by ks on met2
+fingers(top, 30000, 2000, ["kb", (500, "vref"), "ks"], 2000, "n")
+fingers(top, 32500, 2000, ["ks", (500, "nb"), "vss"], 2000, "n", lvt=True)
+drop(top, 33430, 405, 1960)
+top.via1(30930, 3000)
+top.via1(32650, 3000)
+top.wire("met2", 30930, 3000, 32650, 3000, 280)
+
+# kb: the bar over the limit's gates extended to a met3 line down to xks1, which stops
+# short of the capacitor's spacing
+X_KS = 34500
+top.wire("met1", 33070, C_PADS, X_KS, C_PADS, 320)
+top.wire("met1", X_KS, 12400, X_KS, C_PADS, 320)
+top.stack(X_KS, 12400, 1, 3)
+top.wire("met3", X_KS, 2400, X_KS, 12400, 300)
+top.via2(X_KS, 2400)
+top.via1(30150, 2400)
+top.wire("met2", 30150, 2400, X_KS, 2400, 280)
+
+# vref: from the port along row a to xks1's gate
+top.via1(30540, 4385)
+top.wire("met2", 1280, 4385, 30540, 4385, 280)
+
+# nb: from xoffnb's strip down a met3 line to xks2's gate
+X_NB = 22340
+top.stack(X_NB, 11190, 1, 3)
+top.wire("met3", X_NB, 3700, X_NB, 11190, 300)
+top.via2(X_NB, 3700)
+top.wire("met2", X_NB, 3700, 33040, 3700, 280)
+top.wire("met2", 33040, 3700, 33040, 4385, 280)
+top.via1(33040, 4385)
+
 # rails
 top.rect("met3", 0, 0, W, RAIL)
 top.rect("met3", 0, H - RAIL, W, H)
