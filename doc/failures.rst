@@ -487,3 +487,51 @@ track the row better. Reaching 5 mV would need a pair offset near 0.8 mV,
 about 1.7 times the pair's present gate area, and the room for it (about
 6 um of height under the whole's aim) lies only behind every row above the
 pair, so the row stays unmet with attempt B's figures.
+
+Start-up and wake-up short of 30 us and 10 %
+--------------------------------------------
+
+The stretch rows ask for a time to 1 % of at most 30 us and a peak of vref
+at most 10 % above its running value, for the supply ramp and for the
+wake-up. Runs that saved the inner nodes at ss_cold, -20 C and code 0 show
+the injection starting about 11 us into the ramp, once the injection
+limit's node kb comes up, then about 940 nA pulling pg from 1.57 to 0.94 V
+by 18 us. The output legs' cascode bias vcas must then fall from vdd, and
+vref arrives at 23 us. When N4 turns on, nb dips to 4 mV, so the release
+comes at 28.4 us with vref at its peak, and the tail to 43 us is the slow
+return of pg, vcas and the sinks' bias from that overdriven state. At ff
+and -20 C the start-up fires twice, since nb's dip re-arms the injector.
+Any cut in the injection removes the overshoot but delays the start to 47
+to 56 us. Three attempts on the start-up block were run with the startup
+bench on the schematic (``signoff sim signoff/brovt.toml startup --corner
+C --samples 0 --schematic``), time in us and peak in %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Attempt
+     - ss_cold: code 0 and 31 at -20 and 120 C
+     - ff_hot: code 0 and 31 at -20 and 120 C
+   * - as before
+     - 42.8/14.5, 33.1/9.4, 32.2/7.7, 26.1/11.0
+     - 35.3/22.6, 27.0/27.5, 23.3/13.6, 14.0/14.8
+   * - kick capacitor 4 by 4 um with a pair that starves the injection
+       limit once vref and nb are up
+     - 39.6/9.4, 34.0/6.6, 29.0/1.2, 27.8/12.9
+     - 33.5/23.9, 15.6/0.6, 22.3/14.6, 35.4/0
+   * - the same pair with the kick capacitor kept at 16 by 16 um
+     - 42.3/12.3, 33.1/8.8, 30.9/5.2, 26.1/9.5
+     - 35.2/21.7, 15.7/0.1, 23.1/12.7, 27.3/4.0
+
+The second was dropped because the small kick capacitor let the injector
+go during the ramp at ff and 120 C, so code 31 crept in over 35 us. About
+fifty single-case runs of the two worst decks (the injection limit halved
+or doubled, a clamp on kb from the core-current copy, a larger replica, a
+hold on nb during injection, the starving pair at 1 to 16 um) each moved
+one corner's time or peak at the other's cost. The third is kept and drawn
+(xks1 on vref over xks2 on nb, each 2 um by 0.5 um): on the extraction the
+worst start-up is 43.2 us and the worst peak 26.4 % at ff_hot, code 0 and
+-20 C, where the re-arm remains, and the ff_hot cases at 120 C now peak at
+1.8 % and 0 %. What is left comes from slow nodes inside the core (vcas and
+the sinks' bias), so the rows stay unmet with these figures.

@@ -120,8 +120,9 @@ def test_probed_cells_keep_other_lines():
 
     after = probed.text.splitlines()
     changed = {line.split()[0] for line in text.splitlines() if line not in after}
-    assert changed == moved | {"xmr", "xmh1", ".subckt", "xptat", "xcore", "xstart"}
-    assert probed.probes["d"]["devices"] == 3
+    # break d moves every gate on nb: nf, the start-up's replica and hysteresis, and its injection-limit starver
+    assert changed == moved | {"xmr", "xmh1", "xks2", ".subckt", "xptat", "xcore", "xstart"}
+    assert probed.probes["d"]["devices"] == 4
     assert len(after) == len(text.splitlines()) + 3 * 4 + 2 * 2
 
 
