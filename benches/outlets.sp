@@ -3,6 +3,8 @@ brovt outlets: sink currents into their next-stage loads
 .include ../cells/brovt.spice
 .include fixture.spice
 vdd vdd 0 {vdd}
+* the run's temperature, so that the curves are drawn once a corner
+btemp tsense 0 v=temper
 
 .control
 op
@@ -10,6 +12,10 @@ let isink_ua = -i(vload1) * 1e6
 print isink_ua
 let isink_ua = -i(vload2) * 1e6
 print isink_ua
+
+* curves for the datasheet, in the run at 27 C only
+let here = v(tsense)
+if abs(here - 27) < 0.5
 
 * compliance, each load's supply swept with the other at vdd
 * the pin sits a load V_SG (up to about 1.25 V) below its supply, so the
@@ -27,5 +33,6 @@ dc temp -20 120 5
 let isink1_ua = -i(vload1) * 1e6
 let isink2_ua = -i(vload2) * 1e6
 wrdata outlets_temp.txt isink1_ua isink2_ua
+end
 .endc
 .end

@@ -440,9 +440,13 @@ from -20 to 70 C by 0.60 mV at 120 C (from -0.32 mV at 70 C to -1.21 mV),
 which the output gain of about 4.5 turns into about 2.7 mV of vref. ΔV_EB
 leaves its line by only 0.03 mV and the PNPs' base currents fall smoothly.
 The mechanism is the pair's offset drift at high temperature. No sizing
-attempt was run on it here, because the pair and its sinks are being
-resized for the process monitor first, and the row stays unmet at
-35.55 ppm/C.
+attempt was run on it, because the pair was resized for the process
+monitor first. That rebalance (attempt B in "Process monitor's spread
+short of 5 mV") moved more of each side's gate into the lower half, whose
+V_SD fell from 53 mV to 29 to 37 mV, and in the CI run of commit e9ec955
+the worst trimmed box at ff_hot rose to 42.29 ppm/C over the samples and
+36.29 ppm/C for the nominal part (from 29.13), while every row stays
+met. The row stays unmet at 42.29 ppm/C.
 
 Process monitor's spread short of 5 mV
 --------------------------------------
