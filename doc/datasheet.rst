@@ -665,6 +665,57 @@ vref and the supply current through a pd pulse of 10 us while running, at
 -20 C (solid) and 120 C (dashed) at the three corners (pulses bench, CI run
 of commit 544a47a, extracted core).
 
+Process monitor
+---------------
+
+Untrimmed vref at mid-scale follows the process, so a reading at 27 C can
+tell something of a part's corner. The figures are from the CI run of
+commit e9ec955: vref of the part without mismatch and the sigma over the
+trim bench's 20 mismatch samples, both at mid-scale and 27 C, beside the
+model's predicted sigma from 30 block samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Corner
+     - vref (V)
+     - sigma, 20 samples (mV)
+     - sigma, model (mV)
+   * - tt, 1.8 V
+     - 0.7336
+     - 7.38
+     - 5.95
+   * - ss_cold, 1.62 V
+     - 0.7462
+     - 7.42
+     - 6.05
+   * - ff_hot, 1.98 V
+     - 0.7208
+     - 7.32
+     - 5.81
+
+The slow corner reads 12.5 mV above the typical one and the fast corner
+12.8 mV below it, while a part's own spread is 7.3 to 7.4 mV (sigma). With
+a threshold halfway between two neighbouring corners, 6.3 mV from each, a
+part is placed in the wrong neighbour about once in five (0.85 sigma), and
+a slow part is told from a fast one, 25 mV apart, with about 5 % error
+each way. A single reading therefore separates slow from fast, but not
+either from typical. The samples' sigma stands 23 to 26 % above the
+model's prediction, about one and a half standard errors of a sigma from
+20 samples (16 %), so the prediction may be low. With the pair as it was
+before (CI run of commit f154699) the samples gave 8.03 to 8.11 mV against
+7.93 to 8.35 mV predicted. The stretch aim of 5 mV is missed (Design
+failures, "Process monitor's spread short of 5 mV").
+
+The spread is set by these terms of the model's mismatch table at tt (vref
+at 27 C for one sigma of each): the sensing pair 4.95 mV, the mirror ratio
+m 2.24 mV, N6's threshold 1.82 mV, N4's threshold 1.12 mV, the P1 to P2
+ratio 1.08 mV, the PNP area ratio 0.37 mV and N4's beta 0.22 mV. The pair
+is drawn with five of its eleven gates a side in the lower half, which
+carries most of its offset. Bringing the predicted sigma to 5 mV would
+need about 1.7 times its gate area.
+
 Trim
 ----
 

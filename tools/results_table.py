@@ -32,7 +32,7 @@ def read(values):
     found = {}
     with open(values) as stream:
         for record in csv.DictReader(stream):
-            corner = record["where"].split()[0]
+            corner = record["where"].split()[0].rstrip(",")
             found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     if not found:
         raise SystemExit(f"{values} holds no figures")

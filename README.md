@@ -19,46 +19,71 @@ Every block is transistors from the PDK. The whole reference is drawn, block by 
 
 ## Results
 
-Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit f154699 (`bash .ci/run` with HOME empty and ../shared beside the clone, 1003 s), which ran `signoff run signoff/brovt.toml` on the extraction of the whole drawn reference and ended SIGNOFF OPEN, with model_drift the one open row, and `signoff run signoff/drawn.toml`, which ended SIGNOFF PASS. The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extraction. The table was typed out by tools/results_table.py from the run's spec/values.csv and the model bench's logs.
+Each cell is the worst value at that corner, over its temperatures and samples, and a row marked n/a at a corner is not held there by the specification. The ext columns come from the clean-clone CI run of commit fcef811 (`bash .ci/run` with HOME empty and ../shared beside the clone, 956 s), which ran `signoff run signoff/brovt.toml` on the extraction of the whole drawn reference and ended SIGNOFF OPEN, with model_drift the one open row (three recorded attempts), and `signoff run signoff/drawn.toml`, which ended SIGNOFF PASS. Rows marked stretch are printed and gate nothing. The mod columns hold the model bench's own figure where the model predicts the row (see Model), from the same CI run, and a dash where it does not; for model_agreement it is the model's error against the extraction. The table was typed out by tools/results_table.py from the run's spec/values.csv and the model bench's logs.
 
 | Row | Limit | Unit | tt mod | tt ext | ss_cold mod | ss_cold ext | ff_hot mod | ff_hot ext |
 |---|---|---|---|---|---|---|---|---|
-| tc_trimmed | <= 100 | ppm/C | 10.25 | 11.73 | 6.155 | 6.297 | 31.47 | 29.13 |
-| tc_trimmed_mismatch | <= 100 | ppm/C | - | 14 | - | 6.793 | - | 35.55 |
-| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 14 | - | 6.793 | - | 35.55 |
-| psrr_100hz | >= 34 | dB | - | 60.59 | - | 60.75 | - | 55.27 |
-| psrr_100khz | >= 20 | dB | - | 26.23 | - | 25.49 | - | 26.72 |
-| line_regulation | <= 20 | mV/V | - | 0.3658 | - | 0.3861 | - | 0.4172 |
-| supply_current | <= 22 | uA | - | 8.654 | n/a | n/a | n/a | n/a |
-| startup_time | <= 50 | us | - | 29.66 | - | 38.51 | - | 25.54 |
-| startup_release | <= 10 | nA | - | 0.0125 | - | 0.009473 | - | 0.01546 |
-| headroom | >= 50 | mV | n/a | n/a | - | 101.6 | n/a | n/a |
-| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | - | 0.8467 | - | 0.8683 |
-| loop_phase_margin | >= 45 | deg | - | 84.05 | - | 84.34 | - | 83.57 |
-| model_agreement | <= 5 | mV | 2.74 | 2.74 | 2.908 | 2.908 | 2.119 | 2.119 |
-| function_typical | <= 150 | ppm/C | 26.67 | 14.79 | n/a | n/a | n/a | n/a |
-| function_corners | >= 0.5 and <= 1.1 | V | 0.7324 | 0.734 | 0.7481 | 0.7486 | 0.7218 | 0.7239 |
-| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.7146 | 0.7146 | 0.7081 | 0.7081 | 0.7207 | 0.7207 |
-| outlet_current | >= 3 and <= 7 | uA | - | 6.161 | - | 3.913 | - | 6.542 |
-| startup_reaches_final | <= 1 | % | - | 7.742e-06 | - | 2.101e-06 | - | 7.504e-06 |
-| headroom_corners | >= 50 | mV | n/a | n/a | - | 67.04 | - | 56.25 |
-| startup_end_codes | <= 50 | us | - | 36.28 | - | 43.67 | - | 33.26 |
-| trim_meter_shift | <= 0.5 | mV | - | 0.1031 | - | 0.1057 | - | 0.1058 |
-| output_path_peak | <= 0.8 |  | - | 0.7231 | - | 0.7196 | - | 0.7266 |
+| tc_trimmed | <= 100 | ppm/C | 12.47 | 10.75 | 5.372 | 3.372 | 36.65 | 36.29 |
+| tc_trimmed_mismatch | <= 100 | ppm/C | - | 14.49 | - | 8.383 | - | 42.29 |
+| tc_trimmed_stretch (stretch) | <= 50 | ppm/C | - | 14.49 | - | 8.383 | - | 42.29 |
+| psrr_100hz | >= 34 | dB | - | 59.75 | - | 59.68 | - | 55.07 |
+| psrr_100khz | >= 20 | dB | - | 26.24 | - | 25.49 | - | 26.75 |
+| line_regulation | <= 20 | mV/V | - | 0.4664 | - | 0.4983 | - | 0.5044 |
+| supply_current | <= 22 | uA | - | 8.621 | n/a | n/a | n/a | n/a |
+| startup_time | <= 50 | us | - | 28.73 | - | 36.22 | - | 25.19 |
+| startup_release | <= 10 | nA | - | 0.01455 | - | 0.01143 | - | 0.03968 |
+| headroom | >= 50 | mV | n/a | n/a | - | 105.1 | n/a | n/a |
+| process_tracking | >= 0.7 and <= 1.3 |  | n/a | n/a | - | 0.7884 | - | 0.8048 |
+| loop_phase_margin | >= 45 | deg | - | 84.16 | - | 84.61 | - | 83.56 |
+| model_agreement | <= 5 | mV | 2.734 | 2.734 | 3.029 | 3.029 | 1.882 | 1.882 |
+| function_typical | <= 150 | ppm/C | 14.93 | 12.44 | n/a | n/a | n/a | n/a |
+| function_corners | >= 0.5 and <= 1.1 | V | 0.7319 | 0.7336 | 0.746 | 0.7466 | 0.7246 | 0.7263 |
+| noise_10khz (stretch) | <= 1 | uV/rtHz | 0.704 | 0.704 | 0.7053 | 0.7053 | 0.6966 | 0.6966 |
+| outlet_current | >= 3 and <= 7 | uA | - | 6.186 | - | 3.815 | - | 6.66 |
+| startup_reaches_final | <= 1 | % | - | 6.436e-06 | - | 3.285e-06 | - | 7.662e-06 |
+| headroom_corners | >= 50 | mV | n/a | n/a | - | 80.89 | - | 64.17 |
+| startup_end_codes | <= 50 | us | - | 36.03 | - | 43.51 | - | 32.76 |
+| trim_meter_shift | <= 0.5 | mV | - | 0.1073 | - | 0.1078 | - | 0.1088 |
+| output_path_peak | <= 0.8 |  | - | 0.7229 | - | 0.7207 | - | 0.725 |
 | closed_loop_peaking | <= 1 | dB | - | 0 | - | 0 | - | 0 |
-| seeded_solutions | <= 1 | mV | - | 0.008206 | - | 0.006696 | - | 0.006725 |
-| model_drift | <= 0.5 | mV | - | 1.778 | - | 2.365 | - | 1.503 |
+| seeded_solutions | <= 1 | mV | - | 2.713e-05 | - | 3.111e-05 | - | 0.0002124 |
+| model_drift | <= 0.5 | mV | - | 1.701 | - | 2.426 | - | 1.024 |
 | model_counts | <= 0 |  | - | 0 | - | 0 | - | 0 |
-| pd_current | <= 200 | nA | - | 24.18 | - | 6.938 | - | 108.1 |
-| pd_current_stretch (stretch) | <= 10 | nA | - | 0.3956 | n/a | n/a | n/a | n/a |
+| pd_current | <= 200 | nA | - | 24.18 | - | 6.939 | - | 108.1 |
+| pd_current_stretch (stretch) | <= 10 | nA | - | 0.3957 | n/a | n/a | n/a | n/a |
 | pd_vref | <= 10 | mV | - | 0.01923 | - | 0.004806 | - | 0.07946 |
 | pd_outlet | <= 1 | nA | - | 0.2599 | - | 0.2266 | - | 0.3078 |
-| wakeup_time | <= 50 | us | - | 27.71 | - | 34.24 | - | 25.17 |
-| wakeup_mismatch | <= 50 | us | - | 21.14 | - | 29.03 | - | 17.54 |
-| pd_pulses | <= 50 | us | - | 17.67 | - | 22.94 | - | 15.42 |
-| pd_ramp | <= 1 | nA | - | 0.08782 | - | 0.06921 | - | 0.1329 |
+| wakeup_time | <= 50 | us | - | 27.46 | - | 34.1 | - | 24.63 |
+| wakeup_mismatch | <= 50 | us | - | 20.18 | - | 26.78 | - | 17.11 |
+| pd_pulses | <= 50 | us | - | 17.33 | - | 22.29 | - | 15.07 |
+| pd_ramp | <= 1 | nA | - | 0.08757 | - | 0.0698 | - | 0.1446 |
+| monitor_sigma (stretch) | <= 0.005 | V | - | 0.007376 | - | 0.007423 | - | 0.007322 |
+| startup_time_stretch (stretch) | <= 30 | us | - | 36.03 | - | 43.51 | - | 32.76 |
+| startup_time_mismatch_stretch (stretch) | <= 30 | us | - | 28.73 | - | 36.22 | - | 25.19 |
+| startup_peak_stretch (stretch) | <= 10 | % | - | 19.03 | - | 12.37 | - | 26.27 |
+| startup_peak_mismatch_stretch (stretch) | <= 10 | % | - | 14.13 | - | 7.863 | - | 20.97 |
+| wakeup_time_stretch (stretch) | <= 30 | us | - | 27.46 | - | 34.1 | - | 24.63 |
+| wakeup_time_mismatch_stretch (stretch) | <= 30 | us | - | 20.18 | - | 26.78 | - | 17.11 |
+| wakeup_peak_stretch (stretch) | <= 10 | % | - | 19.07 | - | 12.36 | - | 26.38 |
+| wakeup_peak_mismatch_stretch (stretch) | <= 10 | % | - | 17.54 | - | 10.71 | - | 21.06 |
+| psrr_100khz_stretch (stretch) | >= 30 | dB | - | 26.24 | - | 25.49 | - | 26.75 |
+| tc_trimmed_curvature_stretch (stretch) | <= 25 | ppm/C | - | 14.49 | - | 8.383 | - | 42.29 |
 
-Against the CI run of commit 544a47a, which simulated the extracted core with the start-up and the outlets as schematics with estimated wire loads, the whole extraction moved the rows little. The start-up and wake-up times fell by 0.7 to 2.5 us (startup_time 40.59 to 38.51 us and startup_end_codes 44.47 to 43.67 us at ss_cold), psrr_100khz rose by about 1 dB at every corner (24.57 to 25.49 dB at ss_cold), tc_trimmed at tt rose from 10.63 to 11.73 ppm/C, and pd_ramp fell from 0.15 to 0.09 nA at tt. Every other row moved by less than 1 % of its value, or by less than 0.01 of its unit.
+### Margins
+
+Four margins were widened where the area and current allowed, each against a stretch row. The figures before come from the CI run of commit f154699 and those after from the CI run of commit fcef811, each the worst over the corners, temperatures, codes and samples.
+
+| Margin | Stretch aim | Before | After | What changed |
+|---|---|---|---|---|
+| sigma of untrimmed vref at mid-scale and 27 C, 20 samples | 5 mV | 8.03 to 8.11 mV (model 7.93 to 8.35 mV) | 7.32 to 7.42 mV (model 5.81 to 6.05 mV) | the sensing pair's gates moved to its lower halves at the same area |
+| supply-ramp start-up time | 30 us | 43.67 us | 43.51 us | the start-up's injection limit starved once vref and nb are up |
+| vref's peak during the supply ramp | 10 % | 31.4 % | 26.3 % | the same |
+| wake-up time after pd falls | 30 us | 34.24 us | 34.10 us | the same |
+| vref's peak at wake-up | 10 % | 30.1 % | 26.4 % | the same |
+| psrr at 100 kHz | 30 dB | 25.49 dB | 25.49 dB | none; 30 dB needs about 10 pF on pg or nb |
+| trimmed box TC over the samples | 25 ppm/C | 35.55 ppm/C | 42.29 ppm/C | worse, from the pair's change; the pair's offset drift above 80 C sets it |
+
+Every row of the specification and every project row stays met. Each attempt, with its sizes and figures, is in doc/failures.rst.
 
 ## Pins
 
@@ -67,7 +92,7 @@ Against the CI run of commit 544a47a, which simulated the extracted core with th
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | |
 | vsi | ground | 0 V | return of the start-up injector, tied to vss in use |
-| vref | output | 0.72 to 0.75 V at mid-scale over the corners, 0.66 to 0.80 V at codes 0 and 31 at -20 and 120 C | drives gates only, 1 pF load; overshoots to at most 0.94 V during start-up on the schematic and 0.93 V on the extracted core, over the corners, samples and end codes |
+| vref | output | 0.72 to 0.75 V at mid-scale over the corners, 0.66 to 0.80 V at codes 0 and 31 at -20 and 120 C | drives gates only, 1 pF load; overshoots to at most 0.90 V during start-up and 0.92 V at wake-up over the corners, samples and end codes (CI run of commit e9ec955) |
 | trim0 to trim4 | static input | vss or vdd | code 10000 is mid-scale |
 | isink1, isink2 | current sink | 3 to 7 uA over -20 to 120 C, 4.94 uA at tt and 27 C on the extracted core | each into a diode-connected pfet_01v8 load |
 | pd | static or switched input | vss or vdd | at vdd the reference is off; drives gates only and must never float |
@@ -78,12 +103,12 @@ Each block is one SPICE subcircuit in cells/. ptat_core, out_pair and outlets ar
 
 | Block | Contents |
 |---|---|
-| ptat_core | PF (50 units, a plain diode) and NF (400 um by 1 um), the emitter legs P1 and P2 (75 units each), Q2 and the eight emitters of Q3, N4 and N4c (three nfet_01v8 units of 5 um by 3 um in series each), the sensing pair SA and SD as self-cascodes in wells of their own, their self-cascode sinks (three units a side, each taking the current of 4.5 pg units), and the MIM capacitor CB (8 um by 8 um) on nb |
+| ptat_core | PF (50 units, a plain diode) and NF (400 um by 1 um), the emitter legs P1 and P2 (75 units each), Q2 and the eight emitters of Q3, N4 and N4c (three nfet_01v8 units of 5 um by 3 um in series each), the sensing pair SA and SD as self-cascodes in wells of their own (each side five fingers of 8 um by 2 um in the lower half and six in the upper), their self-cascode sinks (three units a side, each taking the current of 4.5 pg units), and the MIM capacitor CB (8 um by 8 um) on nb |
 | out_pair | 85 base units and binary legs of 1, 2, 4, 8 and 16 units, each cascoded and steered into N6 (three resistor units in series) or into vss by the trim pins through inverters, and the cascode bias (a diode unit over a diode copy of the cascodes) |
 | outlets | a 50-unit leg into two nfet_01v8 diode units, mirrored to 9 units per sink, and a clamp that holds the diode node at vss in power-down |
-| startup | an injector on pg in series with a current limit set by a copy of the pull-up, released once a replica of NF on nb takes the pull-up, with a copy of the core current in series with the replica, a hysteresis replica, and a MIM capacitor from the inverse of pd that holds the injector on while vdd ramps or pd falls; the power-down switches that pull pg to vdd and nb, vref and the injector's gate to vss, with the pull-up stacks' gates on pd |
-| core | ptat_core and out_pair, the drawn cell |
-| brovt | core, startup and outlets; ports vdd vss vsi vref trim0 to trim4 isink1 isink2 pd |
+| startup | an injector on pg in series with a current limit set by a copy of the pull-up and starved once vref and nb are both up, released once a replica of NF on nb takes the pull-up, with a copy of the core current in series with the replica, a hysteresis replica, and a MIM capacitor from the inverse of pd that holds the injector on while vdd ramps or pd falls; the power-down switches that pull pg to vdd and nb, vref and the injector's gate to vss, with the pull-up stacks' gates on pd |
+| core | ptat_core and out_pair |
+| brovt | core, startup and outlets, the drawn cell; ports vdd vss vsi vref trim0 to trim4 isink1 isink2 pd |
 
 The drawn core puts two pg units in each finger, and a finger's width moves the lvt threshold, so every pg leg of the schematic, the outlets and the start-up's copy of the core current are typed out in fingers of two units as well, with an odd unit in a finger of its own as drawn (design failures, section "Schematic mirror units narrower than the drawn fingers").
 
@@ -180,6 +205,8 @@ The figures are from the clean-clone CI run of commit f154699. In its extraction
 | ed | 657 fF | 267 fF to ea |
 
 Most of the coupling between ea and ed comes from the pg array, where their drain tracks run side by side on met2 along every row, and pg's largest parts are to the output base leg's node obx and to vdd, whose met2 track and strips also run along every row of the array, between pg's gate bars.
+
+The first run on the extraction of the whole (CI run of commit f154699) moved the rows little against the last run on the extracted core with the start-up and the outlets as schematics with estimated wire loads (CI run of commit 544a47a). The start-up and wake-up times fell by 0.7 to 2.5 us (startup_time 40.59 to 38.51 us and startup_end_codes 44.47 to 43.67 us at ss_cold), psrr_100khz rose by about 1 dB at every corner (24.57 to 25.49 dB at ss_cold), tc_trimmed at tt rose from 10.63 to 11.73 ppm/C, and pd_ramp fell from 0.15 to 0.09 nA at tt. Every other row moved by less than 1 % of its value, or by less than 0.01 of its unit.
 
 ## Views
 
