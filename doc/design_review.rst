@@ -488,10 +488,11 @@ of the way, and stays in the open items with its best figure.
    * - D10
      - layout/core.py is a 1030-line generator with a netlist reader, role
        inference, packers, a router and a floorplan search.
-     - Fixed. layout/core.py (455 lines), layout/startup.py (275),
-       layout/outlets.py (252) and layout/brovt.py (139) place every device
+     - Fixed. layout/core.py (455 lines), layout/startup.py (291),
+       layout/outlets.py (236) and layout/brovt.py (139) place every device
        and draw every wire explicitly, with small helpers in
-       layout/parts.py (229) for fingers, rings, vias and the kit's PNP.
+       layout/parts.py (245) for fingers, contacts, rings, vias and the
+       kit's PNP.
      - the scripts
    * - D11
      - Untrimmed vref spreads by 8.5 to 8.8 mV (sigma over the trim bench's

@@ -11,26 +11,10 @@
 
 import klayout.db as db
 
-from parts import Sheet, fingers, mim, new_layout, ring, ring_straps, write
+from parts import Sheet, contacts, fingers, mim, new_layout, poly_contact, ring, ring_straps, write
 
 W, H = 39700, 33640
 RAIL = 1500
-
-
-def contacts(sheet, x, y1, y2):
-    """licons, li, mcons and a met1 strap over a diffusion strip centred at x."""
-    sheet.cuts("licon", x - 85, y1 + 60, x + 85, y2 - 60, 170, 170)
-    sheet.rect("li", x - 85, y1 - 20, x + 85, y2 + 20)
-    sheet.cuts("mcon", x - 85, y1 + 40, x + 85, y2 - 40, 170, 190)
-    sheet.rect("met1", x - 130, y1 - 40, x + 130, y2 + 40)
-
-
-def poly_contact(sheet, x, y):
-    """licon, li, mcon and met1 on a poly pad centred at (x, y); the pad itself is the caller's."""
-    sheet.rect("licon", x - 85, y - 85, x + 85, y + 85)
-    sheet.rect("li", x - 85, y - 165, x + 85, y + 165)
-    sheet.rect("mcon", x - 85, y - 85, x + 85, y + 85)
-    sheet.rect("met1", x - 130, y - 160, x + 130, y + 160)
 
 
 def drop(sheet, x, y1, y2, width=260):

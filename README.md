@@ -165,7 +165,7 @@ The bench finally runs .noise on the transistors of the whole reference at the c
 
 ## Layout
 
-The whole reference is drawn by four short scripts with klayout.db, each placing its devices and drawing its wires explicitly: layout/core.py (ptat_core and out_pair), layout/startup.py, layout/outlets.py and layout/brovt.py, the top cell. layout/parts.py holds the small helpers that they share (a row of fingers, a tap ring, via stacks, a MIM capacitor, the kit's PNP cell read from $PDK_ROOT, and a GDS writer without timestamps). `make layout` writes build/layout/brovt.gds, and a rerun gives the same GDS byte for byte.
+The whole reference is drawn by four short scripts with klayout.db, each placing its devices and drawing its wires explicitly: layout/core.py (ptat_core and out_pair), layout/startup.py, layout/outlets.py and layout/brovt.py, the top cell. layout/parts.py holds the small helpers that they share (a row of fingers, strip and poly contacts, a tap ring, via stacks, a MIM capacitor, the kit's PNP cell read from $PDK_ROOT, and a GDS writer without timestamps). `make layout` writes build/layout/brovt.gds, and a rerun gives the same GDS byte for byte.
 
 ![brovt layout](doc/brovt_layout.png)
 
