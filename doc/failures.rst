@@ -446,7 +446,36 @@ short of 5 mV") moved more of each side's gate into the lower half, whose
 V_SD fell from 53 mV to 29 to 37 mV, and in the CI run of commit e9ec955
 the worst trimmed box at ff_hot rose to 42.29 ppm/C over the samples and
 36.29 ppm/C for the nominal part (from 29.13), while every row stays
-met. The row stays unmet at 42.29 ppm/C.
+met. Three sizing attempts on the pair and its sinks were then run with
+the trim bench at ff_hot over the same 20 samples on the schematic
+(``signoff sim signoff/brovt.toml trim --corner ff_hot --samples 20
+--schematic`` on commit 55b7b84, sizes changed in a copy), so that every
+variant sees the same random draws:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Variant, a side
+     - worst trimmed box (ppm/C)
+     - sigma of vref_mid_v (mV)
+   * - as kept: SA 40/2, SAU 48/2, sinks 8/4 under 16/2
+     - 48.17
+     - 3.87
+   * - SA 24/2, SAU 64/2 (the pair before)
+     - 43.01
+     - 5.22
+   * - SA 56/2, SAU 32/2
+     - 45.47
+     - 4.43
+   * - as kept with sinks 12/6 under 24/3
+     - 49.13
+     - 3.55
+
+Every move that lowers the spread raises the worst box at ff_hot, and none
+comes near 25 ppm/C, so with these sizes the row is out of reach; the
+pair's high-temperature drift would need a change of its bias, not of its
+area. The row stays unmet at 42.29 ppm/C on the extraction.
 
 Process monitor's spread short of 5 mV
 --------------------------------------
@@ -484,7 +513,11 @@ attempts were run at tt, each sigma over the trim bench's 20 samples:
      - the same, and ``model --corner tt``, commit 6592bea
 
 Attempt B is kept and drawn: the same eleven gates a side with five in
-the lower half, which carries most of the offset. The schematic and the
+the lower half, which carries most of the offset. Two more variants were
+run later at ff_hot on the schematic over the same draws (Design failures,
+"Curvature after trim at ff_hot"): seven gates in the lower half gave
+4.43 mV against attempt B's 3.87 mV, and attempt B with the sinks of
+attempt A 3.55 mV, which cannot be drawn in the sinks' row. The schematic and the
 extraction draw different random samples, so their sigmas differ by more
 than the 16 % standard error of 20 samples, and the model bench's 30 seeds
 track the row better. Reaching 5 mV would need a pair offset near 0.8 mV,
