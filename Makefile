@@ -1,5 +1,7 @@
 SHELL := /bin/bash
 VENV := build/venv
+# the machine's Python with the klayout module, which the venv builds on
+PYTHON_EXE ?= $(error PYTHON_EXE must name the Python that has the klayout module)
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
@@ -14,7 +16,7 @@ TYPICAL := tempco trim psrr line supply startup headroom tracking outlets loops 
 all: test
 
 $(VENV)/.done:
-	/opt/eda/bin/python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install -q pytest
 	touch $@
 

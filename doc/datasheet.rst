@@ -880,12 +880,13 @@ transient operating point), because a run that did so once carried an
 inflated junction leakage into its later sweeps and showed a false state at
 1.1 V (design failures, section "Second operating point at high codes").
 
-A minimal deck, run from the project root, with $PDK_ROOT written out:
+A minimal deck, run from the project root, with $PDK_ROOT to be written out
+in full, since ngspice does not expand it:
 
 ::
 
     brovt at tt, mid-scale
-    .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+    .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
     .include cells/brovt.spice
     .include cells/core.spice
     .include cells/ptat_core.spice
