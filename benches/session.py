@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from brovtmeas import MeasureError, read_values
+from brovtmeas.netlist import Netlist, flat_whole
 
 ROOT = Path(__file__).resolve().parents[1]
 MARK = "@@brovt-done"
@@ -42,9 +43,7 @@ def upper_levels():
 def inner_net(path):
     """An inner net of brovt named as in the schematic (xstart.sx) as the bench netlist names it: xdut.xstart.sx,
     or xdut.xstart_sx once brovt is one flat extraction."""
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    whole = re.search(r"(?ims)^\s*\.subckt\s+brovt\s.*?^\s*\.ends", text)
-    flat = whole is not None and not re.search(r"(?im)^\s*x\S*\s.*\s(?:core|startup|outlets)\s*$", whole.group(0))
+    flat = flat_whole(Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     return "xdut." + (path.replace(".", "_") if flat else path)
 
 

@@ -442,12 +442,17 @@ OTHER_BLOCKS = re.compile(r"^(?:xstart|xoutlets)[_/.]")
 BEYOND_CORE = {"pd", "vsi", "isink1", "isink2"}
 
 
+def flat_whole(netlist):
+    """Whether the netlist holds brovt as one flat extraction, with no subcircuit core beside it."""
+    return "core" not in netlist.subckts and "brovt" in netlist.subckts
+
+
 def core_of(netlist):
     """The core's elements on local net names, with the instance path that reaches them from brovt: subcircuit
     core where the netlist holds one, else the core's part of a flat extraction of brovt."""
     if "core" in netlist.subckts:
         return flatten(netlist, "core"), "xcore"
-    if "brovt" not in netlist.subckts:
+    if not flat_whole(netlist):
         raise MeasureError("the netlist holds neither core nor brovt")
     whole = netlist.subckts["brovt"]
     core = Subckt("core", [local(port) for port in whole.ports if port not in BEYOND_CORE])

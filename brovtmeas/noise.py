@@ -52,20 +52,19 @@ def reach(seeds, devices, stop, channel_only=False):
     return found
 
 
-def core_elements(text, flat, pnps, scope):
+def core_elements(netlist, flat, scope):
     """Paths of the core's elements: those under the core's instance, or in one flat extraction of brovt those
     that core_of keeps."""
-    depth = one((len(device.name.split(".")) for device in pnps), "depth of the pnp devices")
-    if depth > 2:
-        inner = one((".".join(device.name.split(".")[:2]) + "." for device in pnps), "core instance holding the pnp devices")
-        return {element.name for element in flat.elements if element.name.startswith(inner)}
-    core, _ = core_of(Netlist(text))
+    core, path = core_of(netlist)
+    if path:
+        return {element.name for element in flat.elements if element.name.startswith(f"{scope}{path}.")}
     return {scope + element.name for element in core.elements}
 
 
 def device_roles(text):
     """The role of every element of a bench netlist, keyed by instance path; an element that fits no role is 'other'."""
-    flat = flatten(Netlist(text))
+    netlist = Netlist(text)
+    flat = flatten(netlist)
     holder = Netlist("")
     holder.subckts[flat.name] = flat
     _, nets, moves = find_breaks(holder)
@@ -74,7 +73,7 @@ def device_roles(text):
     pnps = flat.of_kind("pnp")
     scope = one((device.name.split(".")[0] + "." for device in pnps), "instance holding the pnp devices")
     # the start-up's power-down switches hang on vref and nb, so n6 and the pair's sinks are sought in the core alone
-    core_names = core_elements(text, flat, pnps, scope)
+    core_names = core_elements(netlist, flat, scope)
     core_devices = Subckt(flat.name, flat.ports)
     core_devices.elements = [element for element in flat.elements if element.name in core_names]
     # pins of the reference (pd reaches the start-up and the outlets alike) bound every block's reach
