@@ -726,9 +726,15 @@ adds one unit to the 85 of the base leg, so m rises by 0.02 a code from 1.70
 at code 0 to 2.32 at code 31, with 2.02 at mid-scale (code 16, 10000).
 vref and its slope against temperature both rise with the code. In the
 CI run of commit 78909b2 (extracted core) one code moved the change of vref
-from -20 to 120 C by 0.99 to 1.05 mV, and over the 21 runs of each corner
-(the nominal part and 20 mismatch samples) the trim bench chose codes 13 to
-19 at tt, 15 to 21 at ss_cold and 8 to 16 at ff_hot.
+from -20 to 120 C by 0.99 to 1.05 mV on average between codes 8 and 24, and
+over the 21 runs of each corner (the nominal part and 20 mismatch samples)
+the trim bench chose codes 13 to 19 at tt, 15 to 21 at ss_cold and 8 to 16
+at ff_hot. Single steps are uneven: a step that sets trim0 moves the drift
+more than one that clears it (1.256 mV from code 16 to 17 and 0.849 mV
+from 17 to 18 in the table below). The leg of trim0 is the one trim leg drawn
+as a single finger one unit wide, where the others have fingers of two units,
+and pfet_01v8_lvt's threshold depends on the finger's width, so that leg
+carries more than one unit's share of the current.
 
 Two-temperature trim
 ~~~~~~~~~~~~~~~~~~~~
